@@ -1,0 +1,30 @@
+BUTRO macro at its trimmed code, phases taken through the rotating mux select
+.include circuit/ring.spice
+.include circuit/core.spice
+.include circuit/butro.spice
+.include benches/mux_load.spice
+.include benches/trim_codes.spice
+.param sel_start=6n sel_window=1.25n
+.param supply={vdd}
+.include benches/harness.spice
+
+vdd vdd 0 {vdd}
+
+* ENABLE
+* The operating point is taken with EN high, so VBP starts at its running value. A 0.2 ns low
+* pulse then parks and releases the ring. The bank kick on VBP settles over the first few ns, so the
+* select windows start at 6 ns, and phases are taken against ring node P0 to stay clear of the drift.
+ven en_s 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 0.3n 0 0.33n {vdd})
+ren en_s en 500
+
+.control
+option gear reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+save xdut.xcore.p0 vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 i(vdd)
+tran 1p 16n 0 2p
+let ivdd = -i(vdd)
+let ref = v(xdut.xcore.p0)
+wrdata macro.txt ref vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ivdd
+.endc
+.end

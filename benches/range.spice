@@ -1,0 +1,28 @@
+BUTRO untrimmed range, every trim bit low and then every bit high
+.include circuit/ring.spice
+.include circuit/core.spice
+.include circuit/butro.spice
+.include benches/mux_load.spice
+.param pvt_code=0 acq_code=0
+.param sel_start=0 sel_window=1
+.param supply={vdd}
+.include benches/harness.spice
+
+vdd vdd 0 {vdd}
+ven en_s 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 0.3n 0 0.33n {vdd})
+ren en_s en 500
+
+.control
+option gear reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+save vdd ph0
+tran 1p 9n 0 4p
+wrdata range_lowest.txt vdd ph0
+alterparam pvt_code=31
+alterparam acq_code=63
+reset
+tran 1p 9n 0 4p
+wrdata range_highest.txt vdd ph0
+.endc
+.end
