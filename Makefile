@@ -14,7 +14,7 @@ test:
 		signoff run $$config || exit 1; done
 
 tables:
-	cd sizing && $(PYTHON) gmid.py && $(PYTHON) inverter_delay.py && $(PYTHON) bank_dc.py
+	cd sizing && $(PYTHON) gmid.py && $(PYTHON) inverter_delay.py && $(PYTHON) bank_dc.py && $(PYTHON) ring_sweep.py
 
 trim:
 	$(PYTHON) -m butro.write_codes $(CONFIG)

@@ -1,4 +1,4 @@
-BUTRO buffer on a stopped ring, enabled, to show that its duty loop does not oscillate
+BUTRO buffer on a stopped ring, enabled, to show that its self-biased inputs do not oscillate
 .param supply={vdd}
 
 vdd vdd 0 {vdd}
@@ -20,6 +20,9 @@ xsink mux_out vdd 0 mux_sink
 .control
 option gear reltol=1e-4
 tran 1p 20n 0 5p
-meas tran out_swing pp v(out) from=10n to=20n
+meas tran out_top max v(out) from=10n to=20n
+meas tran out_bottom min v(out) from=10n to=20n
+let out_swing = out_top - out_bottom
+print out_swing
 .endc
 .end

@@ -2,8 +2,9 @@
 
 * BASE GROUP
 xbase vr vbp vdd vdd sg13_lv_pmos w=11.5u l=0.18u ng=8 m=80  ; 80 slices of 20 uA
-* The slice is 16u/0.25u at 1.25 uA/um, gm/ID near 15 (gmid_pmos.csv, L=0.25, VDS=0.15, VGS=0.46),
-* which keeps it saturated at 0.12 V. L=0.25 keeps the bank gate load low enough for a fast VBP.
+* The slice is 11.5u/0.18u at 1.7 uA/um, gm/ID near 15 (gmid_pmos.csv, L=0.18, VDS=0.15, VGS=0.47),
+* so Vdsat is about 0.13 V. L=0.18 halves the bank gate load on VBP against L=0.25, which brought
+* the enable settling at slow_hot from 0.55 % to 0.13 % (start-up bench).
 
 * PVT BANK
 * Each unit is three slices drawn as one device. The gate switch scales with the group load.

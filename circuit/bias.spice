@@ -22,9 +22,8 @@ xmng ngc ngc rg vss sg13_lv_nmos w=4u l=0.25u          ; cascode replica at 5 uA
 xrg rg vss vss rppd w=1u l=37u                         ; 10 kohm, puts the mirror drains at 0.2 V
 
 * VBP REFERENCE
-* Runs 600 uA so that 1/gm at VBP is about 110 ohm. The bank gates put about 7 pF on VBP, and
-* the enable kick must settle to 0.5 % of the bank current within 10 ns. At 300 uA the frequency
-* was still 0.7 % off at 10 ns.
+* Runs 400 uA so that 1/gm at VBP is about 170 ohm against the 3.5 pF of bank gates. The enable
+* kick must settle to 0.5 % of the bank current within 10 ns of EN.
 xmr ar vbp vdd vdd sg13_lv_pmos w=11.5u l=0.18u ng=8 m=20  ; twenty slices
 xmcr vbp vcb ar vdd sg13_lv_pmos w=400u l=0.25u ng=80    ; cascode, same density as the replica
 

@@ -6,10 +6,10 @@ xccp inp gp cap_cmim w=4.4u l=4.4u  ; about 30 fF, six times the gate so the rin
 xccn inn gn cap_cmim w=4.4u l=4.4u  ; matches xccp
 
 * SELF-BIASED INVERTERS
-xm1pp bp gp vddi vdd sg13_lv_pmos w=2.4u l=0.13u  ; gate sized for a ring load under 5 fF
-xm1pn bp gp vss vss sg13_lv_nmos w=1.2u l=0.13u  ; 2:1 ratio puts the trip point near mid supply
-xm1np bn gn vddi vdd sg13_lv_pmos w=2.4u l=0.13u  ; matches xm1pp
-xm1nn bn gn vss vss sg13_lv_nmos w=1.2u l=0.13u  ; matches xm1pn
+xm1pp bp gp vddi vdd sg13_lv_pmos w=3u l=0.13u  ; gate sized for a ring load under 5 fF
+xm1pn bp gp vss vss sg13_lv_nmos w=1.5u l=0.13u  ; 2:1 ratio puts the trip point near mid supply
+xm1np bn gn vddi vdd sg13_lv_pmos w=3u l=0.13u  ; matches xm1pp
+xm1nn bn gn vss vss sg13_lv_nmos w=1.5u l=0.13u  ; matches xm1pn
 xrbp bp gp vss rhigh w=0.5u l=3.5u  ; about 10 kohm, tau near 0.35 ns with the coupling cap
 xrbn bn gn vss rhigh w=0.5u l=3.5u  ; matches xrbp
 
@@ -34,7 +34,7 @@ xm2nn cn bn vss vss sg13_lv_nmos w=1.5u l=0.13u  ; matches xm2pn
 * out is taken from the inn side because three inversions follow each input.
 xm3p out cn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; fanout near two from the predriver
 xm3n out cn vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; same ratio as the predriver
-xm3dp dum cp vdd vdd sg13_lv_pmos w=2u l=0.13u  ; half of xm3p to save current, bp and bn still see equal predrivers
-xm3dn dum cp vss vss sg13_lv_nmos w=1.5u l=0.13u  ; half of xm3n
-xcdum dum vss cap_cmim w=1.8u l=1.8u  ; about 5 fF, half the wire and TG seen by out
+xm3dp dum cp vdd vdd sg13_lv_pmos w=1u l=0.13u  ; a quarter of xm3p to save current, bp and bn still see equal predrivers
+xm3dn dum cp vss vss sg13_lv_nmos w=0.75u l=0.13u  ; a quarter of xm3n
+xcdum dum vss cap_cmim w=1.3u l=1.3u  ; about 2.5 fF, a quarter of the wire and TG seen by out
 .ends

@@ -27,20 +27,21 @@ as results come from the schematic runs named in the last column.
        duty at tt.
      - serious
      - AC coupling through cap_cmim into inverters self-biased by rhigh, weak latch, driver with a
-       dummy.
+       dummy. The duty at the slow corners is still outside the row and pending.
      - ``duty_cycle`` and ``function_corners`` at every corner; ``make buffer`` at VR 0.6 and 1.0 V
    * - 3
      - Only the selected mux input sees the mux output node, which moves PHk by 5 to 16 ps.
      - serious
-     - Every bench loads PHk with a transistor TG and its wire; the macro bench rotates the select and
+     - Every bench loads PHk with a transistor TG and its wire. The macro bench rotates the select and
        takes each PHk while it is selected.
      - ``phase_error``; ``test_only_selected_windows_count``
    * - 4
      - The enable kicks VBP, so short runs measure a settling oscillator.
      - serious
-     - Steady-state benches start from the operating point with EN high and pulse EN. The VBP
-       reference runs at 600 uA and the cascode gates are decoupled. Phases are taken against a ring
-       node, so residual drift does not enter them.
+     - Steady-state benches start from the operating point with EN high and pulse EN. The bank
+       slices are 0.18 um long to halve the VBP load, the VBP reference runs at 400 uA and the
+       cascode gates are decoupled. Phases are taken against a ring node, so residual drift does
+       not enter them.
      - ``startup`` bench (``enable_settling`` row); ``test_phases_hold_through_frequency_drift``
    * - 5
      - A park release timed from VR has no threshold of its own.
@@ -67,13 +68,15 @@ as results come from the schematic runs named in the last column.
    * - 9
      - The power budget did not close.
      - serious
-     - Budget rebuilt from node charge. Still a risk.
+     - Budget rebuilt from node charge. The buffers' dummy drivers are a quarter of the output
+       driver. 7.66 mW on the schematic, so extraction has 4 % left.
      - ``power`` at typical
    * - 10
      - Supply pushing is large if VR at the trimmed code nears VDD.
      - serious
      - VR is printed by the supply bench. The ring needs about 1.0 V on VR at 4 GHz in this kit
-       (``doc/ring_sizing.md``), so the 0.88 V budget is not met and the row is pending.
+       (``doc/ring_sizing.md``), so the 0.88 V budget is not met. The row gives 7.6 % and is
+       pending.
      - ``supply_pushing`` at typical
    * - 11
      - phase_sigma includes the systematic error.
@@ -90,7 +93,7 @@ as results come from the schematic runs named in the last column.
        about 0.1 mA through N0, N1, VRN and P0.
      - serious
      - P0's park device returns to VRN, and a PMOS pulls VRN up to VR while EN is low, so nothing
-       conducts while parked.
+       conducts while parked. The idle current is 653 to 695 uA, which is the bias alone.
      - ``idle_current`` row, taken from the start-up transient before EN rises
    * - 14
      - Rows that must hold on the extracted core are judged only in a schematic configuration.
@@ -103,4 +106,5 @@ as results come from the schematic runs named in the last column.
        8 ns.
      - serious
      - The start-up bench runs 23 ns after EN and prints the largest period error from 10 ns on.
+       It meets 0.5 % at every corner, at slow_cold by 0.001 % only (``doc/startup.md``).
      - ``enable_settling`` row at every corner

@@ -11,24 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
+from spice import MODELS, SPICEINIT
+
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "buffer_alone.spice"
 BUILD = ROOT / "build" / "buffer"
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
-
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {OSDI}/psp103.osdi
-osdi {OSDI}/r3_cmc.osdi
-osdi {OSDI}/mosvar.osdi
-osdi {OSDI}/psp103_nqs.osdi
-"""
-
 # The ring reaches only 3.0 to 3.45 GHz at the slow corners, so those run at 3.3 GHz.
 # The _4g rows keep the 4 GHz figures for reference.
 CASES = {

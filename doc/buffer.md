@@ -12,24 +12,21 @@ Each of the eight phases has its own buffer (`circuit/buffer.spice`), which turn
 | enb | in | enable, active low on VDD levels |
 | vdd, vss | supply | |
 
-Both inputs are AC-coupled through a 30 fF cap_cmim into an inverter. The top plate (PLUS) faces the ring, because the bottom plate carries the larger parasitic to substrate. The kit model has no plate parasitic, so this choice only shows up after extraction.
+Both inputs are AC-coupled through a 30 fF cap_cmim into an inverter that a 10 kohm rhigh from its own output holds at its trip point. The coupling node settles with a time constant near 0.35 ns, and the high-pass corner stays below 0.5 GHz. The top plate (PLUS) faces the ring, because the bottom plate carries the larger parasitic to substrate. The kit model has no plate parasitic, so this choice only shows up after extraction.
 
-Each coupling node is biased through a 20 kohm rhigh from the output of its own side three inversions later (`out` for gn, the dummy output for gp). No DC flows through the resistor, so the coupling node settles at the average of that output, and the output duty is pulled towards the point where that average equals the input trip level. This loop takes out most of the skew of the input inverter, predriver and driver at every corner, which no fixed P/N ratio could do. It settles with a time constant near 0.7 ns, and the ripple it puts on the coupling node stays small.
+A weak cross-coupled latch between the two first-stage outputs keeps them complementary. Each side then has a predriver. The inn side drives the output driver, so PHk has the polarity of inp after three inversions. The inp side drives a quarter-size dummy driver into 2.5 fF, so the two predrivers, and therefore the latch, see equal loads.
 
-A weak cross-coupled latch between the two first-stage outputs keeps them complementary. Each side then has a predriver and a driver. The driver on the inn side produces `out`, so PHk has the polarity of inp after three inversions. The inp side drives a half-size dummy driver into a 5 fF cap_cmim. The dummy closes the loop on the inp side and keeps the latch loads close, and because the loop corrects each side on its own, it does not have to match `out`.
-
-While enb is high, a PMOS header cuts the supply of the input inverters and the latch, and two NMOS pull the first-stage outputs low. `out` is then parked low and the buffer draws under 1 uA of leakage.
+While enb is high, a PMOS header cuts the supply of the self-biased inverters and the latch, and two NMOS pull the first-stage outputs low. `out` is then parked low and the buffer draws about 1 uA of leakage.
 
 ## Sizes
 
 | Stage | NMOS | PMOS | Note |
 |---|---|---|---|
-| Input inverter | 1.375 u | 2.75 u | ring load near 6 fF |
-| Bias resistor | | | rhigh 0.5 u x 7 u, about 20 kohm |
+| Input inverter | 1.5 u | 3 u | ring load near 5 fF |
 | Latch | 0.15 u | 0.3 u | weak |
-| Predriver | 1.5 u | 2.25 u | P width centres the duty left by the loop |
-| Driver | 3 u | 4.5 u | ng=2 |
-| Dummy driver | 1.5 u | 2 u | ng=2, into 5 fF |
+| Predriver | 1.5 u | 2 u | |
+| Driver | 3 u | 4 u | ng=2 |
+| Dummy driver | 0.75 u | 1 u | into 2.5 fF |
 | Header | | 8 u | ng=2 |
 | Park pull-downs | 0.3 u | | |
 
@@ -37,25 +34,23 @@ Every length is 0.13 um.
 
 ## Results
 
-The figures below are from the schematic, run by `sizing/buffer_check.py` on `benches/buffer_alone.spice`. The bench drives two buffers from 0..VR trapezoids with 48 ps edges through 1 kohm. One buffer feeds a selected mux input and the other an unselected one. Delay is from the differential input crossing to VDD/2 at `out`, and the shift is selected minus unselected delay. Current is the average supply current of one buffer, including its load. The ring only reaches 3.0 to 3.45 GHz at ss and 1.08 V, so the slow rows run at 3.3 GHz, and the 4 GHz rows are kept for reference.
+`make buffer` runs `sizing/buffer_check.py`, which drives two buffers from 0 to VR trapezoids with 48 ps edges through 1 kohm. One feeds the selected mux input and the other an unselected one, so each ring node carries two buffer inputs as in the macro. Duty and swing are taken at `out`, delay from the differential input crossing to VDD/2. Shift is the selected minus the unselected delay. The slow rows without `_4g` run at 3.3 GHz, close to the frequency that the ring reaches at 1.08 V. All figures are from the schematic.
 
-| Run | f (GHz) | VR (V) | Duty sel/unsel (%) | Low sel/unsel (% VDD) | High sel/unsel (% VDD) | Delay rise/fall (ps) | Shift rise/fall (ps) | I sel/unsel (mA) | Ring load (fF) | Enable to full swing (ns) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 4.0 | 0.96 | 49.8 / 49.5 | 3.2 / -3.7 | 94.4 / 105.0 | 113 / 113 | -1.4 / -0.7 | 0.48 / 0.41 | 5.4 | 0.33 |
-| slow_hot | 3.3 | 1.0 | 49.7 / 49.4 | 4.2 / -4.7 | 92.9 / 105.6 | 155 / 154 | -5.5 / -4.5 | 0.31 / 0.28 | 5.8 | 0.27 |
-| slow_cold | 3.3 | 1.0 | 49.9 / 49.4 | 3.9 / -6.3 | 93.2 / 107.2 | 159 / 159 | -5.9 / -4.3 | 0.31 / 0.28 | 5.9 | 0.27 |
-| slow_hot_4g | 4.0 | 1.0 | 49.6 / 49.0 | 5.8 / -3.8 | 90.9 / 104.0 | 146 / 145 | -6.3 / -4.8 | 0.33 / 0.31 | 6.1 | 1.29 |
-| slow_cold_4g | 4.0 | 1.0 | 49.9 / 49.0 | 6.4 / -4.9 | 90.6 / 104.8 | 150 / 149 | -7.2 / -4.9 | 0.32 / 0.30 | 6.0 | 2.29 |
-| fast_cold | 4.0 | 0.6 | 50.2 / 49.6 | 0.4 / -2.3 | 97.9 / 103.3 | 98 / 99 | 2.6 / 3.9 | 0.63 / 0.50 | 3.6 | 0.09 |
-| fast_hot | 4.0 | 0.6 | 50.0 / 49.6 | 1.6 / -1.9 | 96.7 / 102.7 | 97 / 97 | 2.5 / 3.6 | 0.65 / 0.52 | 2.8 | 0.09 |
-| fast_cold_4g4 | 4.4 | 0.6 | 50.2 / 49.6 | 1.5 / -2.3 | 96.4 / 103.3 | 98 / 99 | 1.5 / 2.8 | 0.67 / 0.54 | 4.1 | 0.08 |
-| fast_hot_4g4 | 4.4 | 0.75 | 50.0 / 49.6 | 2.3 / -2.1 | 95.8 / 103.0 | 90 / 90 | 1.4 / 2.2 | 0.68 / 0.56 | 3.9 | 0.08 |
-| typical_vr0p6 | 4.0 | 0.6 | 50.4 / 49.5 | 4.5 / -2.5 | 92.8 / 103.4 | 133 / 134 | -3.1 / -0.9 | 0.45 / 0.38 | 5.5 | 0.12 |
-| typical_vr1p0 | 4.0 | 1.0 | 49.8 / 49.5 | 3.1 / -3.8 | 94.5 / 105.1 | 111 / 111 | -1.3 / -0.7 | 0.48 / 0.41 | 5.4 | 0.35 |
-| typical_3g5 | 3.5 | 0.96 | 49.8 / 49.6 | 1.9 / -3.8 | 95.6 / 105.1 | 115 / 114 | 0.3 / 1.0 | 0.44 / 0.36 | 5.0 | 0.18 |
-| typical_4g5 | 4.5 | 0.96 | 49.9 / 49.4 | 3.9 / -3.6 | 93.3 / 104.8 | 110 / 110 | -2.6 / -1.6 | 0.51 / 0.44 | 5.6 | 0.11 |
+| Case | VR (V) | Duty sel / unsel (%) | Low / high, sel (% VDD) | Delay rise / fall (ps) | Shift rise / fall (ps) | I sel / unsel (mA) | Ring load (fF) | Enable to full swing (ns) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0.96 | 49.3 / 51.2 | 3.7 / 92.7 | 110 / 108 | 1.2 / -3.6 | 0.44 / 0.37 | 4.6 | 0.35 |
+| slow_hot | 1.0 | 51.8 / 52.3 | 6.2 / 91.2 | 151 / 156 | -4.7 / -6.2 | 0.28 / 0.25 | 4.3 | 1.17 |
+| slow_cold | 1.0 | 52.7 / 52.9 | 6.0 / 91.9 | 155 / 163 | -5.4 / -5.9 | 0.27 / 0.25 | 4.4 | 1.18 |
+| slow_hot at 4 GHz | 1.0 | 63.0 / 56.3 | 23.9 / 92.8 | 130 / 162 | -13.3 / 3.4 | 0.27 / 0.26 | 4.3 | never |
+| slow_cold at 4 GHz | 1.0 | 68.2 / 59.9 | 33.0 / 95.2 | 130 / 176 | -13.6 / 7.2 | 0.25 / 0.25 | 4.5 | never |
+| fast_cold | 0.6 | 50.0 / 51.0 | 0.7 / 96.7 | 86 / 86 | 3.8 / 1.4 | 0.59 / 0.46 | 5.0 | 0.31 |
+| fast_hot | 0.6 | 49.9 / 50.8 | 2.1 / 95.3 | 83 / 83 | 3.6 / 1.3 | 0.62 / 0.50 | 5.8 | 0.32 |
+| fast_cold at 4.4 GHz | 0.6 | 50.2 / 51.3 | 2.1 / 95.0 | 87 / 88 | 3.1 / 0.6 | 0.62 / 0.49 | 4.4 | 0.08 |
+| fast_hot at 4.4 GHz | 0.75 | 49.7 / 50.8 | 2.8 / 94.5 | 80 / 79 | 2.7 / 0.4 | 0.64 / 0.52 | 5.4 | 0.08 |
+| typical, VR 0.6 V | 0.6 | 55.8 / 55.9 | 7.4 / 92.5 | 116 / 131 | -1.9 / -2.2 | 0.38 / 0.32 | 3.9 | 0.87 |
+| typical, VR 1.0 V | 1.0 | 49.1 / 51.0 | 3.5 / 92.7 | 108 / 106 | 1.3 / -3.6 | 0.44 / 0.37 | 4.7 | 0.35 |
 
-Every row meets full swing (below 10 % and above 90 % of VDD) and a duty of 50 +- 1.5 % on both buffers. The unselected output overshoots the rails by up to 7 % of VDD through the driver's gate-drain capacitance. With one buffer selected and seven unselected, the eight buffers draw 3.3 mA at typical. The parked current is under 1 uA in every row.
+The two cases of review finding 2 are the last two rows. With VR at 1.0 V the buffer meets duty and swing. With VR at 0.6 V and typical devices the duty is 55.8 %, because a small input leaves the self-biased inverter's own skew in place. That pairing does not occur in the macro, where VR is about 0.6 V only at the fast corners, and those rows meet duty.
 
 ## Attempts
 
@@ -85,11 +80,23 @@ Each attempt was a scratch netlist run by `sizing/buffer_check.py --circuit` on 
 | 19 | from 16, 4 fF cap_cmim on out | SC, FH, T, SC4 | 49.4 to 50.0 | 7.5 / 89.2 | 0.49 / 0.43 | 6.0 | 7.7 | shift worse at ss, rejected |
 
 Attempts 1, 2 and 11 to 13 show the limit of sizing alone. The first-stage outputs are partial-swing and slow at ss, so each later stage adds several percent of skew whose sign depends on its P/N ratio and the corner. Attempts 14 and 15 show that the loop removes only part of a stage skew, because 0.25 u more predriver P still moved the duty by about 1 %. The slow 4 GHz rows are the first to fail whenever the predriver or driver grows, because the input inverter then cannot swing the predriver fully.
+| 20 | 16 enabled on a stopped ring (`benches/buffer_quiet.spice`) | T, SH, FC | | | | | | oscillates near 1 GHz with 1.1 to 1.35 V at `out`: the three inversions and the 20 kohm form a ring of their own, so the loop is unstable |
+| 21 | from 16, 10 kohm from the own inverter as well, loop resistor 40, 80 and 160 kohm | T, SH, FC | 48.5 to 49.6 | 6.7 / 89.7 | 0.49 / 0.43 | 5.9 | 7.5 | still oscillates on a stopped ring at T and FC (0.3 to 1.3 V), rejected |
+| 22 | from 0, driver P 4.5 u | T, SH, SC, FC, V | 51.1 to 58.5 | 8.4 / 92.7 | 0.55 / 0.48 | 5.9 | 6.6 | every corner moves up, ss by 3.4 % against 1.9 % at T |
+| 23 | from 0, half dummy driver into 5 fF | all | 48.7 to 67.6 | 32.2 / 91.2 | 0.47 / 0.41 | 6.2 | 13.4 | stable, 12 % less current than 0 |
+| 24 | from 23, input inverter 2.4/1.2 u | T, SH, SC, FC | 49.9 to 57.2 | 9.8 / 91.8 | 0.46 / 0.39 | 3.4 | 9.1 | in the macro at slow_hot the outputs no longer swing full, rejected |
+| 25 | from 23, cross-coupled pair 0.8/0.5 u on cp and cn, bn parked high by a PMOS | T, SH, SC, FC | 49.5 to 52.6 | 6.7 / 89.8 | 0.54 / 0.47 | 6.1 | 7.6 | duty barely moves, parked current 140 to 340 uA through the header's body path, high level short at SH, rejected |
+| 26 | from 23, quarter dummy driver into 2.5 fF | T, SH, SC, FC | 49.3 to 52.9 | 6.2 / 91.2 | 0.44 / 0.37 | 5.0 | 6.2 | chosen: duty as 23, 8 % less current, 0.36 mW less in the macro |
+
+Attempts 0 to 19 and 22 to 26 leave each coupling node biased by its own inverter, which is a single-pole loop and cannot oscillate. Attempts 3 to 21 close the bias around three inversions, which corrects the duty but makes every buffer an oscillator once the ring stops, for example in the first nanoseconds after EN. The buffer_stability row now holds that case. We went back to the local bias (attempts 23 and 26) and keep the duty at the slow corners as an open item.
+
 
 ## Limitations
 
-- The selected-versus-unselected shift is -7 to +4 ps over the corners, and -1.4 ps at typical. At ss the unselected output undershoots through the driver's gate-drain capacitance and starts each edge lower, while the selected output starts higher on charge from the mux node, so the selected buffer is the faster one there. A larger driver and predriver gained only 1 ps at ss (attempt 18) for 10 % more current.
-- With enb low and the ring stopped, the duty loop makes each buffer oscillate at about 1 GHz with full swing at `out` and 0.27 V peak to peak on the coupling node. In normal start-up this lasts only until the ring runs, about 0.3 ns after enb falls plus the ring's own start, but the buffers should not be left enabled on a stopped ring.
-- After enb falls, `out` needs up to 2.3 ns to reach full swing at ss and 4 GHz, set by the 0.7 ns loop time constant.
-- The slow 4 GHz rows pass with under 1 % of VDD to spare on the high level.
-- The fast corners draw 0.63 to 0.68 mA per selected buffer.
+- The duty at the slow corners is 51.8 and 52.7 % in this bench, just outside 50 +- 1.5 %. Each stage adds a skew whose sign depends on its P/N ratio and the corner, so no single ratio centres typical and ss together (attempts 2, 11 to 13 and 22).
+- In the macro the ring nodes are not the trapezoids of this bench, and the duty there differs by up to 2 % from the table above (macro bench, see the README).
+- At 4 GHz the slow corners do not swing full. The ring reaches only about 3.3 to 3.4 GHz at 1.08 V, so the macro never asks for it, but there is no margin.
+- The selected-versus-unselected shift is -6 to +4 ps over the corners. The rotating select of the macro bench takes each PHk while it is selected, so the phase rows see the shifted edge.
+- A buffer draws 0.44 mA selected and 0.37 mA unselected at typical, about 3.0 mA for eight, which is most of the power budget after the ring.
+
+The next step we see is an output stage whose rising and falling edges both come from the same kind of transition of the two matched halves, for example a set-reset stage driven from the two predrivers. Its duty would then follow the 180-degree spacing of the ring nodes rather than the stage skews, without a loop that can oscillate.

@@ -20,7 +20,17 @@ The lowest code ran at 3.82 GHz at fast_cold and 3.95 GHz at fast_hot against at
 
 ## Slow settling after the enable
 
-After the release the period drifted from 208 to 225 ps over 10 ns at typical, and the first phase measurement put the outputs out of order (macro bench). The bank units leave triode as VR falls from VDD and kick VBP by about 11 mV through their Cgd. The cascode gates of the bias also moved, because they hang on 10 to 25 kohm. We decoupled both cascode gate nodes and doubled the VBP reference to 600 uA. At typical the period error from 10 ns after EN is now 0.37 % (start-up bench). The macro bench starts its select windows 5 ns after the release, and the measurement takes each phase against ring node P0, so drift that remains does not enter the phases.
+After the release the period drifted from 208 to 225 ps over 10 ns at typical, and the first phase measurement put the outputs out of order (macro bench). The bank units leave triode as VR falls from VDD and kick VBP by about 11 mV through their Cgd, and the VBP node, with 7 pF of bank gates at L = 0.25 um, recovered with a time constant near 3 ns. The cascode gates of the bias also moved, because they hang on 10 to 25 kohm.
+
+We decoupled both cascode gate nodes, shortened the bank and bias slices from 16u/0.25u to 11.5u/0.18u, which halves the gate load on VBP, and raised the VBP reference from 300 to 400 uA. In the sign-off run the period error from 10 ns after EN is 0.05 % at typical, 0.15 % at slow_hot and 0.50 % at slow_cold (start-up bench, `doc/startup.md`). The macro bench starts its select windows 6 ns after the release and takes each phase against ring node P0, so drift that remains does not enter the phases.
+
+## Duty loop in the buffer oscillates
+
+A buffer variant biased each coupling node from its output three inversions later, which centred the duty at every corner in the buffer bench. With the ring stopped and the buffer enabled, the same loop oscillated near 1 GHz with full swing at the output (`benches/buffer_quiet.spice`). Three inversions and an RC form a ring, and no resistor value from 20 to 160 kohm made it stable. The buffer went back to the local self-bias, and the buffer_stability row now holds the stopped-ring case (`doc/buffer.md`, attempts 20 and 21).
+
+## Smaller buffer input stage
+
+To save power the input inverters were cut from 3/1.5 um to 2.4/1.2 um. The buffer bench still passed at typical, but in the macro at slow_hot the last three outputs no longer swung full (macro bench). The inverters went back to 3/1.5 um.
 
 ## Noise bench without an AC source
 
@@ -33,3 +43,18 @@ At the code for 4.36 GHz at typical VR was 1.075 V at 1.2 V and 1.015 V at 1.08 
 ## Highest code at the slow corners
 
 At 1.08 V the highest code gives 3.43 GHz at slow_cold and 3.44 GHz at slow_hot (range bench), against at least 4.4 GHz. The ring sizing at slow_hot (`doc/ring_sizing.md`) shows no size that reaches 4.4 GHz with the real loads. This is the first recorded attempt on that row.
+
+## Phase spread under mismatch
+
+The 30 fixed-seed samples at typical give a mean rms adjacent-phase error of 3.8 degrees against 2 degrees (macro bench). Single samples show errors of up to 10 degrees that alternate in sign along the phase order. This is not fixed. Two attempts, each over 8 samples at typical, missed:
+
+| Attempt | Change | phase_sigma (deg) | Side effect |
+|---|---|---|---|
+| 1 | ring latches 2.5 um NMOS and 2 um PMOS | 4.05 | highest code at typical fell to 4.24 GHz (range bench) |
+| 2 | buffer latch at L = 0.5 um, twice as wide | 5.6 | power up by 0.2 mW |
+
+The next run must split the mismatch between the ring and the buffers before any more sizing.
+
+## Operating point lost at slow_cold
+
+To save 80 uA the input copy of the bias was cut to one slice with a gain of 20 in the NMOS mirror. At slow_cold the operating point of the macro bench then failed with NaN node voltages through every gmin and source step, and neither a higher iteration limit nor more steps recovered it (macro bench). The copy went back to five slices and a gain of four. The power was found instead in the buffers' dummy drivers, which were cut to a quarter of the output driver.
