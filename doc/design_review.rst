@@ -81,7 +81,8 @@ as results come from the schematic runs named in the last column.
    * - 11
      - phase_sigma includes the systematic error.
      - serious
-     - Budget split as a root sum of squares.
+     - Budget split as a root sum of squares. The schematic gives 3.82 degrees, 1.35 from the ring
+       and 4.78 from the buffers in split runs, so the row is pending on the buffer.
      - ``phase_sigma``, 30 samples at typical
    * - 12
      - Run times assumed 30 s for extracted runs.

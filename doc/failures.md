@@ -53,7 +53,14 @@ The 30 fixed-seed samples at typical give a mean rms adjacent-phase error of 3.8
 | 1 | ring latches 2.5 um NMOS and 2 um PMOS | 4.05 | highest code at typical fell to 4.24 GHz (range bench) |
 | 2 | buffer latch at L = 0.5 um, twice as wide | 5.6 | power up by 0.2 mW |
 
-The next run must split the mismatch between the ring and the buffers before any more sizing.
+A split run then turned off the mismatch of one block at a time with the kit's `mm_ok=0` instance switch, over 8 samples at typical (scratch copies of the cells, macro bench):
+
+| Mismatch in | phase_sigma (deg) |
+|---|---|
+| ring, bank and bias, buffers matched | 1.35 |
+| buffers, ring matched | 4.78 |
+
+The buffers dominate. Their delay is about 110 ps through three stages of small devices, so a few percent of delay mismatch is several picoseconds. The next buffer must take fewer stages or larger first-stage and latch devices, and it must be weighed against the power row.
 
 ## Operating point lost at slow_cold
 
