@@ -60,7 +60,14 @@ A split run then turned off the mismatch of one block at a time with the kit's `
 | ring, bank and bias, buffers matched | 1.35 |
 | buffers, ring matched | 4.78 |
 
-The buffers dominate. Their delay is about 110 ps through three stages of small devices, so a few percent of delay mismatch is several picoseconds. The next buffer must take fewer stages or larger first-stage and latch devices, and it must be weighed against the power row.
+The buffers dominate. Two more attempts changed only the buffer latch, with the ring matched, over 8 samples at typical:
+
+| Attempt | Buffer latch | phase_sigma, buffers only (deg) | Side effect |
+|---|---|---|---|
+| 3 | none | 4.30 | duty 46.8 % at typical |
+| 4 | four times wider, 0.6/1.2 um | 5.27 | duty 50.2 % at typical, power 8.26 mW |
+
+The latch is not the main source. The buffer delay is about 110 ps through three stages of small devices, so a few percent of delay mismatch in the self-biased stage, the predriver or the driver is several picoseconds. The next buffer must take fewer stages or larger devices, weighed against the power row. The best figure so far is the committed design's 3.82 degrees.
 
 ## Operating point lost at slow_cold
 
