@@ -42,7 +42,7 @@ At the code for 4.36 GHz at typical VR was 1.075 V at 1.2 V and 1.015 V at 1.08 
 
 ## Highest code at the slow corners
 
-At 1.08 V the highest code gives 3.43 GHz at slow_cold and 3.44 GHz at slow_hot (range bench), against at least 4.4 GHz. The ring sizing at slow_hot (`doc/ring_sizing.md`) shows no size that reaches 4.4 GHz with the real loads. This is the first recorded attempt on that row.
+At 1.08 V the highest code gave 3.43 GHz at slow_cold and 3.44 GHz at slow_hot in the first range run, and 3.39 and 3.37 GHz in the sign-off run of the committed tree (range bench), against at least 4.4 GHz. The ring sizing at slow_hot (`doc/ring_sizing.md`) shows no size that reaches 4.4 GHz with the real loads. This is the first recorded attempt on that row.
 
 ## Phase spread under mismatch
 

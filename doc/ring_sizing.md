@@ -19,6 +19,6 @@ What the sweep shows:
 - A P/N ratio of 4 is best. The PMOS sees its gate only 45 degrees early and has the weaker mobility.
 - Minimum length wins. An exploratory run of the same ring with 0.18 um devices, which the script does not repeat, was 5 to 25 % slower. The lower threshold of the longer device does not make up for its length.
 
-We chose 5 um NMOS and 20 um PMOS (latch 1.6 and 1.0 um) as a compromise between the slow corners and power at typical. In the whole macro at 1.08 V the highest code reaches 3.44 GHz at slow_cold and slow_hot (range bench, schematic), so untrimmed_highest is unmet at the slow corners and stays in `signoff/pending` with that figure. At 1.2 V and 27 C the slow process still trims to 4.00 GHz.
+We chose 5 um NMOS and 20 um PMOS (latch 1.6 and 1.0 um) as a compromise between the slow corners and power at typical. In the whole macro at 1.08 V the highest code reaches 3.39 GHz at slow_cold and 3.37 GHz at slow_hot (range bench, schematic, sign-off run), so untrimmed_highest is unmet at the slow corners and stays in `signoff/pending` with that figure. At 1.2 V and 27 C the slow process still trims to 4.00 GHz, at PVT 25 of 31.
 
-The same sweep shows why VR at the trimmed code cannot meet the 0.88 V budget of the plan. At typical the ring needs about 1.0 V on VR for 4.0 GHz with its real loads (range and supply benches, schematic), so at 1.08 V the bank has about 0.1 V and leaves saturation. supply_pushing is unmet for that reason.
+The macro runs show why VR at the trimmed code cannot meet the 0.88 V budget of the plan. At typical the ring needs about 1.0 V on VR for 4.0 GHz with its real loads (range and supply benches, schematic), so at 1.08 V the bank has about 0.1 V and leaves saturation. supply_pushing is unmet for that reason.
