@@ -59,7 +59,7 @@ The project needs the `signoff` command of this machine (`signoff help`), with n
 | `make buffer` | the buffer alone at every corner and at VR 0.6 and 1.0 V (`doc/buffer.md`) |
 | `make settle` | the start-up bench at every corner (`doc/startup.md`) |
 
-`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`. On this machine's eight cores a whole `.ci/run` in a fresh clone, with an empty HOME, took 16 minutes (975 s), against the 30 minutes that CI aims at.
+`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`. On this machine's eight cores a whole `.ci/run` in a fresh clone, with an empty HOME, took 975 s and 752 s in two runs, against the 30 minutes that CI aims at.
 
 ## Layout of the repository
 
