@@ -3,8 +3,8 @@
 * BASE GROUP
 xbase vr vbp vdd vdd sg13_lv_pmos w=11.5u l=0.18u ng=8 m=80  ; 80 slices of 20 uA
 * The slice is 11.5u/0.18u at 1.7 uA/um, gm/ID near 15 (gmid_pmos.csv, L=0.18, VDS=0.15, VGS=0.47),
-* so Vdsat is about 0.13 V. L=0.18 halves the bank gate load on VBP against L=0.25, which brought
-* the enable settling at slow_hot from 0.55 % to 0.13 % (start-up bench).
+* so Vdsat is about 0.13 V. L=0.18 halves the bank gate load on VBP against L=0.25, so the enable
+* kick settles fast enough for the 0.5 % settling row (start-up bench, 0.15 % at slow_hot).
 
 * PVT BANK
 * Each unit is three slices drawn as one device. The gate switch scales with the group load.

@@ -18,6 +18,7 @@ trapezoid = getattr(np, "trapezoid", None) or np.trapz
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "buffer_alone.spice"
 BUILD = ROOT / "build" / "buffer"
+
 # The ring reaches only 3.0 to 3.45 GHz at the slow corners, so those run at 3.3 GHz.
 # The _4g rows keep the 4 GHz figures for reference.
 CASES = {
