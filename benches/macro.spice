@@ -7,6 +7,7 @@ BUTRO macro at its trimmed code, phases taken through the rotating mux select
 .param sel_start=6n sel_window=1.25n
 .param supply={vdd}
 .include benches/harness.spice
+.include benches/phase_mux.spice
 
 vdd vdd 0 {vdd}
 

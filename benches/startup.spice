@@ -7,12 +7,16 @@ BUTRO start-up from a long idle with EN low
 .param sel_start=0 sel_window=1
 .param supply={vdd}
 .include benches/harness.spice
+.include benches/phase_mux.spice
 
 vdd vdd 0 {vdd}
 
 * ENABLE
-* The operating point is taken with EN low, which is the parked macro after a long idle.
-ven en_s 0 pwl(0 0 1n 0 1.05n {vdd})
+* The first run takes its operating point with EN low, which is the parked macro after a long idle.
+* The second starts from the running operating point with a 0.2 ns park, so its last cycles give
+* the settled period that the first run is held to.
+.param idle_high=0 t_enable=1n
+ven en_s 0 pwl(0 {idle_high*vdd} 0.1n {idle_high*vdd} 0.13n 0 {t_enable} 0 {t_enable + 0.05n} {vdd})
 ren en_s en 500
 
 .control
@@ -23,5 +27,10 @@ save vdd en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 i(vdd)
 tran 1p 24n 0 4p
 let ivdd = -i(vdd)
 wrdata startup.txt vdd en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ivdd
+alterparam idle_high=1
+alterparam t_enable=0.3n
+reset
+tran 1p 20n 0 4p
+wrdata startup_settled.txt vdd ph0
 .endc
 .end

@@ -7,6 +7,7 @@ BUTRO supply pushing at the trimmed code, 1.2 V then 1.08 V and 1.32 V
 .param sel_start=0 sel_window=1
 .param supply={vdd}
 .include benches/harness.spice
+.include benches/phase_mux.spice
 
 vdd vdd 0 {supply}
 ven en_s 0 pwl(0 {supply} 0.1n {supply} 0.13n 0 0.3n 0 0.33n {supply})

@@ -7,7 +7,8 @@ import numpy as np
 PHASES = [f"ph{k}" for k in range(8)]
 SELECTS = [f"sel{k}" for k in range(8)]
 MACRO_FIGURES = ["freq_ghz", "phase_error_deg", "phase_rms_deg", "duty_worst_pct", "phases_in_order", "power_mw"]
-STARTUP_FIGURES = ["startup_ns", "idle_ua", "settle_ns", "freq_settle_pct"]
+CORE_FIGURES = ["freq_ghz", "phase_error_deg", "phase_rms_deg", "duty_worst_pct", "phases_in_order"]
+STARTUP_FIGURES = ["startup_ns", "idle_ua", "settle_ns", "freq_settle_pct", "settled_ghz"]
 
 SWING_LOW = 0.1  # of VDD
 SWING_HIGH = 0.9
@@ -258,7 +259,8 @@ def measure_macro(record, settle_periods=1):
 
 # STARTUP RECORD
 
-def measure_startup(record):
+def measure_startup(record, reference=None, reference_skip_ns=0.0):
+    """Settling is judged against the period of a settled reference record, or else the last cycles."""
     record = as_record(record)
     require(record, ["vdd", "en", *PHASES])
     t = record["time"]
@@ -293,7 +295,12 @@ def measure_startup(record):
 
     # period settling
     periods = np.diff(starts)
-    error = periods / np.mean(periods[-SETTLED_CYCLES:]) - 1
+    if reference is None:
+        settled = np.mean(periods[-SETTLED_CYCLES:])
+    else:
+        settled = 1 / frequency_hz(reference, skip_ns=reference_skip_ns)
+        figures["settled_ghz"] = 1e-9 / settled
+    error = periods / settled - 1
     outside = np.flatnonzero(np.abs(error) > SETTLE_BAND)
     figures["settle_ns"] = (starts[outside[-1] + 1 if outside.size else 0] - enable) * 1e9
     late = starts[:-1] >= enable + SETTLE_WINDOW
@@ -329,9 +336,22 @@ def measure_frequency(record, column="ph0", skip_ns=0.0):
 
 # RANGE AND SUPPLY
 
+def settled_mean(record, column, skip_ns):
+    later = record["time"] >= skip_ns * 1e-9
+    if not later.any():
+        raise RecordError(f"record ends before {skip_ns} ns")
+    return float(np.mean(record[column][later]))
+
+
 def measure_range(low, high, skip_ns=0.0):
-    return {"f_lowest_ghz": frequency_hz(low, skip_ns=skip_ns) * 1e-9,
-            "f_highest_ghz": frequency_hz(high, skip_ns=skip_ns) * 1e-9}
+    figures = {}
+    for label, record in (("lowest", low), ("highest", high)):
+        record = as_record(record)
+        require(record, ["vr", "vrn"])
+        figures[f"f_{label}_ghz"] = frequency_hz(record, skip_ns=skip_ns) * 1e-9
+        figures[f"vr_{label}_v"] = settled_mean(record, "vr", skip_ns)
+        figures[f"vrn_{label}_v"] = settled_mean(record, "vrn", skip_ns)
+    return figures
 
 
 def measure_supply(nominal, others, skip_ns=0.0):
@@ -342,9 +362,8 @@ def measure_supply(nominal, others, skip_ns=0.0):
         require(record, ["vdd", "vr"])
         label = f"{supply(record):.2f}".replace(".", "v")
         frequency = frequency_hz(record, skip_ns=skip_ns)
-        later = record["time"] >= skip_ns * 1e-9
         figures[f"freq_{label}_ghz"] = frequency * 1e-9
-        figures[f"vr_{label}_v"] = float(np.mean(record["vr"][later]))
+        figures[f"vr_{label}_v"] = settled_mean(record, "vr", skip_ns)
         frequencies.append(frequency)
     figures["freq_shift_pct"] = 100 * max(abs(f - frequencies[0]) for f in frequencies[1:]) / frequencies[0]
     return figures
@@ -362,8 +381,13 @@ def main(argv=None):
     macro = kinds.add_parser("macro")
     macro.add_argument("record")
     macro.add_argument("--settle-periods", type=int, default=1)
+    core = kinds.add_parser("core")
+    core.add_argument("record")
+    core.add_argument("--settle-periods", type=int, default=1)
     startup = kinds.add_parser("startup")
     startup.add_argument("record")
+    startup.add_argument("--reference")
+    startup.add_argument("--reference-skip-ns", type=float, default=0.0)
     freq = kinds.add_parser("freq")
     freq.add_argument("record")
     freq.add_argument("--column", default="ph0")
@@ -379,10 +403,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.kind == "macro":
-            figures, names = measure_macro(args.record, args.settle_periods), MACRO_FIGURES
+        if args.kind in ("macro", "core"):
+            figures = measure_macro(args.record, args.settle_periods)
+            names = MACRO_FIGURES if args.kind == "macro" else CORE_FIGURES
         elif args.kind == "startup":
-            figures, names = measure_startup(args.record), STARTUP_FIGURES
+            figures = measure_startup(args.record, args.reference, args.reference_skip_ns)
+            names = STARTUP_FIGURES
         elif args.kind == "range":
             figures = measure_range(args.low, args.high, args.skip_ns)
             names = list(figures)

@@ -3,14 +3,14 @@
 * EN BUFFER
 xi1n en_n en vss vss sg13_lv_nmos w=1u l=0.13u
 xi1p en_n en vdd vdd sg13_lv_pmos w=2u l=0.13u
-xi2n en_on en_n vss vss sg13_lv_nmos w=6u l=0.13u ng=3   ; drives the footer gate, about 120 fF, in 30 ps
+xi2n en_on en_n vss vss sg13_lv_nmos w=6u l=0.13u ng=3   ; drives the footer gate, about 240 fF
 xi2p en_on en_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xi3n enb en_on vss vss sg13_lv_nmos w=3u l=0.13u ng=2   ; eight buffer headers
 xi3p enb en_on vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 
 * FOOTER
-* Wide to keep VRN within 30 mV of ground at the ring's peak current.
-xfoot vrn en_on vss vss sg13_lv_nmos w=60u l=0.13u ng=30
+* Wide to keep VRN within 20 mV of ground at the highest code, where every millivolt is ring speed.
+xfoot vrn en_on vss vss sg13_lv_nmos w=120u l=0.13u ng=60
 * While parked VRN is pulled up to VR, so the ring has no path to ground and every node rests at VR.
 xvrnup vrn en_on vr vr sg13_lv_pmos w=1u l=0.13u
 

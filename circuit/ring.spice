@@ -11,22 +11,22 @@ x3 p2 n2 n1 p1 p3 n3 vr vrn vss delay_cell
 * PARK DEVICES
 * Every node carries the same NMOS and PMOS so that all eight see one load. Only P0's NMOS and
 * N0's PMOS are driven; the rest are held off.
-xpn0 p0 park vrn vss sg13_lv_nmos w=1u l=0.13u   ; with the latch, holds P0 below the next stage's trip against the 20 um pull-up
-xpp0 n0 parkb vr vr sg13_lv_pmos w=2u l=0.13u
-xpn1 n0 vss vrn vss sg13_lv_nmos w=1u l=0.13u
-xpp1 p0 vdd vr vr sg13_lv_pmos w=2u l=0.13u
-xpn2 p1 vss vrn vss sg13_lv_nmos w=1u l=0.13u
-xpp2 p1 vdd vr vr sg13_lv_pmos w=2u l=0.13u
-xpn3 n1 vss vrn vss sg13_lv_nmos w=1u l=0.13u
-xpp3 n1 vdd vr vr sg13_lv_pmos w=2u l=0.13u
-xpn4 p2 vss vrn vss sg13_lv_nmos w=1u l=0.13u
-xpp4 p2 vdd vr vr sg13_lv_pmos w=2u l=0.13u
-xpn5 n2 vss vrn vss sg13_lv_nmos w=1u l=0.13u
-xpp5 n2 vdd vr vr sg13_lv_pmos w=2u l=0.13u
-xpn6 p3 vss vrn vss sg13_lv_nmos w=1u l=0.13u
-xpp6 p3 vdd vr vr sg13_lv_pmos w=2u l=0.13u
-xpn7 n3 vss vrn vss sg13_lv_nmos w=1u l=0.13u
-xpp7 n3 vdd vr vr sg13_lv_pmos w=2u l=0.13u
+xpn0 p0 park vrn vss sg13_lv_nmos w=0.5u l=0.13u   ; only seeds the start, so kept small for the node load
+xpp0 n0 parkb vr vr sg13_lv_pmos w=1u l=0.13u
+xpn1 n0 vss vrn vss sg13_lv_nmos w=0.5u l=0.13u
+xpp1 p0 vdd vr vr sg13_lv_pmos w=1u l=0.13u
+xpn2 p1 vss vrn vss sg13_lv_nmos w=0.5u l=0.13u
+xpp2 p1 vdd vr vr sg13_lv_pmos w=1u l=0.13u
+xpn3 n1 vss vrn vss sg13_lv_nmos w=0.5u l=0.13u
+xpp3 n1 vdd vr vr sg13_lv_pmos w=1u l=0.13u
+xpn4 p2 vss vrn vss sg13_lv_nmos w=0.5u l=0.13u
+xpp4 p2 vdd vr vr sg13_lv_pmos w=1u l=0.13u
+xpn5 n2 vss vrn vss sg13_lv_nmos w=0.5u l=0.13u
+xpp5 n2 vdd vr vr sg13_lv_pmos w=1u l=0.13u
+xpn6 p3 vss vrn vss sg13_lv_nmos w=0.5u l=0.13u
+xpp6 p3 vdd vr vr sg13_lv_pmos w=1u l=0.13u
+xpn7 n3 vss vrn vss sg13_lv_nmos w=0.5u l=0.13u
+xpp7 n3 vdd vr vr sg13_lv_pmos w=1u l=0.13u
 
 * ESTIMATED WIRE LOADS
 * About 50 um of Metal2 and Metal3 a node, to four gates and two buffer inputs.

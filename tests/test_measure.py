@@ -230,6 +230,26 @@ def test_startup_too_short_fails(startup, tmp_path):
     assert result.stdout == ""
 
 
+def test_startup_against_settled_reference(startup, tmp_path):
+    _, _, path = startup
+    columns = synth.macro_columns(freq=1 / (1.01 * PERIOD))
+    reference = synth.write_record(tmp_path / "settled.txt", {name: columns[name] for name in ("time", "vdd", "ph0")})
+    result = run("startup", path, "--reference", reference, "--reference-skip-ns", "1")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["freq_settle_pct"] == pytest.approx(100 * (1 - 1 / 1.01), abs=0.005)
+    assert values["settled_ghz"] == pytest.approx(4 / 1.01, rel=1e-5)
+
+
+def test_startup_reference_too_short(startup, tmp_path):
+    _, _, path = startup
+    columns = synth.macro_columns()
+    reference = synth.write_record(tmp_path / "settled.txt", {name: columns[name] for name in ("time", "vdd", "ph0")})
+    result = run("startup", path, "--reference", reference, "--reference-skip-ns", "500")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 # PLAIN FREQUENCY
 
 def test_frequency_command(nominal):
@@ -268,14 +288,34 @@ def test_macro_needs_reference(tmp_path):
 
 # RANGE AND SUPPLY
 
+def range_record(path, freq, vr, vrn):
+    columns = synth.macro_columns(freq=freq)
+    columns["vr"] = np.where(columns["time"] < 1e-9, 1.2, vr)
+    columns["vrn"] = np.full_like(columns["time"], vrn)
+    return synth.write_record(path, columns)
+
+
 def test_range_command(tmp_path):
-    low = synth.write_record(tmp_path / "low.txt", synth.macro_columns(freq=3.3e9))
-    high = synth.write_record(tmp_path / "high.txt", synth.macro_columns(freq=4.6e9))
+    low = range_record(tmp_path / "low.txt", 3.3e9, 0.62, 0.004)
+    high = range_record(tmp_path / "high.txt", 4.6e9, 1.04, 0.034)
     result = run("range", low, high, "--skip-ns", "1")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["f_lowest_ghz"] == pytest.approx(3.3, abs=1e-4)
     assert values["f_highest_ghz"] == pytest.approx(4.6, abs=1e-4)
+    assert values["vr_lowest_v"] == pytest.approx(0.62)
+    assert values["vr_highest_v"] == pytest.approx(1.04)
+    assert values["vrn_highest_v"] == pytest.approx(0.034)
+
+
+def test_range_needs_vrn(tmp_path):
+    low = range_record(tmp_path / "low.txt", 3.3e9, 0.62, 0.004)
+    columns = synth.macro_columns(freq=4.6e9)
+    columns["vr"] = np.full_like(columns["time"], 1.04)
+    high = synth.write_record(tmp_path / "high.txt", columns)
+    result = run("range", low, high, "--skip-ns", "1")
+    assert result.returncode != 0
+    assert "vrn" in result.stderr
 
 
 def supply_record(path, freq, vdd, vr):

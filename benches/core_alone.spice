@@ -1,0 +1,43 @@
+BUTRO core alone, VR fed by a bench current, phases taken through the rotating mux select
+.include circuit/ring.spice
+.include circuit/core.spice
+.include benches/mux_load.spice
+.param sel_start=3n sel_window=1.25n
+.param supply={vdd}
+.param icore=2.5m
+
+vdd vdd 0 {vdd}
+
+* RING SUPPLY
+* The bank's current at the typical trimmed code, with about the bank's output resistance in parallel
+ivr vdd vr dc {icore}
+rvr vr vdd 5k
+
+* FOOTER
+* about the on-resistance of the enable block's footer
+rvrn vrn 0 10
+
+* PARK AND BUFFER ENABLE
+* The operating point is taken with the park asserted, and the release comes 0.3 ns later through
+* the park drivers' output resistance.
+vpark park_s 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)
+rpark park_s park 500
+vparkb parkb_s 0 pwl(0 0 0.3n 0 0.33n {vdd})
+rparkb parkb_s parkb 500
+venb enb_s 0 0
+renb enb_s enb 500
+
+xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vr vrn park parkb enb vdd 0 core
+.include benches/phase_mux.spice
+
+.control
+option gear reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+save xdut.p0 vdd vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
+tran 1p 12.9n 0 2p
+let ref = v(xdut.p0)
+wrdata core_alone.txt ref vdd vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
+meas tran vr_mean avg v(vr) from=3n to=12.9n
+.endc
+.end

@@ -40,9 +40,20 @@ The first noise run aborted, because the input source of the `.noise` analysis h
 
 At the code for 4.36 GHz at typical VR was 1.075 V at 1.2 V and 1.015 V at 1.08 V, and the frequency moved 12.7 % over the supply range (supply bench). The ring needs about 1.0 V on VR at 4 GHz with its loads, so the bank leaves saturation at 1.08 V. This is not fixed. It needs a ring that runs at a lower VR for the same frequency, which the slow corners and the power budget both resist.
 
-## Highest code at the slow corners
+## untrimmed_highest
 
-At 1.08 V the highest code gave 3.43 GHz at slow_cold and 3.44 GHz at slow_hot in the first range run, and 3.39 and 3.37 GHz in the sign-off run of the committed tree (range bench), against at least 4.4 GHz. The ring sizing at slow_hot (`doc/ring_sizing.md`) shows no size that reaches 4.4 GHz with the real loads. This is the first recorded attempt on that row.
+The highest code must give at least 4.4 GHz at every corner. At the slow corners (ss, 1.08 V) it does not. The range bench now prints VR and VRN at both codes, and at slow_hot the highest code leaves VR 43 mV under VDD with the bank in triode, so the ring and not the bank sets the figure. The bound is in `doc/ring_sizing.md`: the unloaded ring gives 4.48 GHz at slow_hot and the loaded one at most 3.94 GHz with VR held at VDD - 50 mV.
+
+| Attempt | Change | Run | slow_hot (GHz) | slow_cold (GHz) | Cost at typical |
+|---|---|---|---|---|---|
+| 1 | ring sized at slow_hot, 5/20 um with latches 1.6/1.0 um | range bench, sign-off run of the first circuit | 3.37 (VR 1.037 V, VRN 34 mV) | 3.39 | 7.66 mW at 4.00 GHz |
+| 2 | park devices halved to 0.5/1 um, footer doubled to 120 um | range bench at both slow corners | 3.55 (VR 1.033 V, VRN 18 mV) | 3.58 (VR 1.040 V, VRN 16 mV) | 7.76 mW at 4.10 GHz at the old code, so about 7.6 mW once trimmed |
+| 3 | from 2, ring 20 % wider (6/24 um, latches 1.9/1.2 um) | range bench at slow_hot, macro at typical | 3.59 (VR 1.022 V, VRN 20 mV) | not run | 3.84 GHz at the old code, about 0.25 mW more than 2 once trimmed |
+| 3a | from 1, latches cut to 1.0/0.5 um | range bench at both slow corners | 1.12, in a slower mode | operating point failed | rejected |
+
+Attempt 2 is kept. A smaller park device and a lower footer drop are free at typical, and the start-up at slow_hot fell from 2.78 to 0.65 ns because the park no longer holds the ring back. Attempt 3 shows that a wider ring trades its own gate load for drive, so 20 % more width buys 1 % of speed and costs power that the 8 mW row does not have. Attempt 3a shows that the latches cannot be thinned for speed, because the ring then falls into another mode.
+
+The row stays unmet at the slow corners with 3.55 GHz at slow_hot as the best figure of the committed design. Reaching 4.4 GHz there needs about 24 % more speed from a ring that is within 10 % of the 3.94 GHz that the sizing sweep found for any loaded ring.
 
 ## Phase spread under mismatch
 

@@ -19,6 +19,16 @@ What the sweep shows:
 - A P/N ratio of 4 is best. The PMOS sees its gate only 45 degrees early and has the weaker mobility.
 - Minimum length wins. An exploratory run of the same ring with 0.18 um devices, which the script does not repeat, was 5 to 25 % slower. The lower threshold of the longer device does not make up for its length.
 
-We chose 5 um NMOS and 20 um PMOS (latch 1.6 and 1.0 um) as a compromise between the slow corners and power at typical. In the whole macro at 1.08 V the highest code reaches 3.39 GHz at slow_cold and 3.37 GHz at slow_hot (range bench, schematic, sign-off run), so untrimmed_highest is unmet at the slow corners and stays in `signoff/pending` with that figure. At 1.2 V and 27 C the slow process still trims to 4.00 GHz, at PVT 25 of 31.
+We chose 5 um NMOS and 20 um PMOS (latches 1.6 and 1.0 um) as a compromise between the slow corners and power at typical. At 1.2 V and 27 C the slow process still trims to 4.00 GHz.
+
+## Bound at the slow corners
+
+The highest code must reach 4.4 GHz, which is 28.4 ps a stage. Three figures bound what the ring can do at slow_hot:
+
+- The unloaded 4/16 um ring gives 4.48 GHz with VR at VDD - 50 mV.
+- The best loaded ring of the sweep gives 3.94 GHz, and a wider one only adds its own gate load.
+- A fanout-of-one inverter is 1.59 times slower at slow_hot than at typical (`sizing/tables/inverter_delay.csv`), so by that ratio alone a ring that reaches 4.7 GHz at typical would reach 3.0 GHz there.
+
+The bank is not the limit. At the highest code the range bench gives VR within 50 mV of VDD at slow_hot. The attempts on the fixed load, the footer and the ring width are recorded under untrimmed_highest in `doc/failures.md`. Halving the park devices and doubling the footer raised the highest code at slow_hot from 3.37 to 3.55 GHz, and a 20 % wider ring added only 1 % more. The row stays unmet at the slow corners.
 
 The macro runs show why VR at the trimmed code cannot meet the 0.88 V budget of the plan. At typical the ring needs about 1.0 V on VR for 4.0 GHz with its real loads (range and supply benches, schematic), so at 1.08 V the bank has about 0.1 V and leaves saturation. supply_pushing is unmet for that reason.
