@@ -12,7 +12,7 @@ os.environ.setdefault("KLAYOUT_PATH", str(KIT))
 sys.path += [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
 
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 # LAYERS
 ACTIV, GATPOLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0)
@@ -119,8 +119,6 @@ class Device:
         self.gates = sorted({round(r.center().x, 3) for r in rects(GATPOLY)})
         active = max(rects(ACTIV), key=lambda r: r.area(), default=None)
         self.bottom, self.top = (active.bottom, active.top) if active else (0, 0)
-        self.left, self.right = (active.left, active.right) if active else (0, 0)
-        self.bbox = pcell.dbbox()
 
 
 class Placed:
@@ -225,7 +223,7 @@ def delay_half(kit, dummy):
     # Park devices of every node are drawn like those of P0 and N0.
     input_n = mos(cell_sizes["xmnp"], 0.45, NMOS_Y)
     cross_n = mos(cell_sizes["xmxnp"], 2.895, NMOS_Y)
-    park_n = mos(ring_sizes["xpn0"], 4.5, NMOS_Y, drain_even=True)
+    park_n = mos(ring_sizes["xpn0"], 4.5, DRAIN_Y["nmos"] - float(ring_sizes["xpn0"]["w"].rstrip("u")) / 2, drain_even=True)
     cross_p = mos(cell_sizes["xmxpp"], 2.895, PMOS1_TOP, flip=True)
     park_p = mos(ring_sizes["xpp1"], 4.5, PMOS1_TOP, flip=True, drain_even=True)
     pull_up = mos(cell_sizes["xmpp"], 0.45, PMOS2_Y)
@@ -237,8 +235,8 @@ def delay_half(kit, dummy):
             placed.tied(RAIL_VR)
         park_n.tied(RAIL_VRN, reach=[TAB_X])
         park_p.tied(RAIL_VR, reach=[TAB_X])
-        vwire(cell, 1, TAB_X, TIE_Y["park"], TIE_Y["vss"])
-        vwire(cell, 1, TAB_X, TIE_Y["vdd"], TIE_Y["parkb"])
+        vwire(cell, 1, TAB_X, TIE_Y["park"], max(TIE_Y["vss"], park_n.gate_y))
+        vwire(cell, 1, TAB_X, TIE_Y["vdd"], max(TIE_Y["parkb"], park_p.gate_y))
         return cell
 
     # NMOS ROW
@@ -250,7 +248,7 @@ def delay_half(kit, dummy):
     cross_n.gate_bar()
     stack(cell, COLUMN["cross"], cross_n.gate_y, 1, 3)
     park_n.gate_bar(reach=[TAB_X])
-    vwire(cell, 1, TAB_X, TIE_Y["park"], TIE_Y["vss"])
+    vwire(cell, 1, TAB_X, TIE_Y["park"], max(TIE_Y["vss"], park_n.gate_y))
     stack(cell, COLUMN["out"], DRAIN_Y["nmos"], 2, 3)
 
     # PMOS ROWS
@@ -260,7 +258,7 @@ def delay_half(kit, dummy):
     cross_p.gate_bar()
     stack(cell, COLUMN["cross"], cross_p.gate_y, 1, 3)
     park_p.gate_bar(reach=[TAB_X])
-    vwire(cell, 1, TAB_X, TIE_Y["vdd"], TIE_Y["parkb"])
+    vwire(cell, 1, TAB_X, TIE_Y["vdd"], max(TIE_Y["parkb"], park_p.gate_y))
     stack(cell, COLUMN["out"], DRAIN_Y["pmos1"], 2, 3)
     pull_up.source_ends(RAIL_VR)
     pull_up.drain_bar(DRAIN_Y["pmos2"], reach=[COLUMN["out"]])
@@ -298,7 +296,7 @@ STAGE_X = [CELL_WIDTH * (k + 1) for k in range(4)]
 ROW_WIDTH = CELL_WIDTH * 6
 STAGES = [("n3", "p3", "p2", "n2"), ("p0", "n0", "p3", "n3"), ("p1", "n1", "n0", "p0"), ("p2", "n2", "n1", "p1")]
 NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
-BUS_Y0, BUS_PITCH = CELL_HEIGHT + 0.6, 0.55
+BUS_Y0, BUS_PITCH = CELL_HEIGHT + 0.6, 0.8
 BUS_TOP = BUS_Y0 + 2 * len(NODES) * BUS_PITCH
 BUS_X0, BUS_X1 = STAGE_X[0], STAGE_X[-1] + CELL_WIDTH
 SHIELD_STRAP_X, VDD_STRAP_X = STAGE_X[0] - 0.8, STAGE_X[-1] + CELL_WIDTH + 0.8
@@ -395,7 +393,8 @@ BUFFER_Y = BUS_TOP + 2.2
 BUFFER_X = [BUS_X0 + BUFFER_WIDTH * k for k in range(8)]
 BUFFERS = [("p0", "n0"), ("n1", "p1"), ("p2", "n2"), ("n3", "p3"), ("n0", "p0"), ("p1", "n1"), ("n2", "p2"), ("p3", "n3")]
 BUF_RAIL = {"vss": 4.6, "vdd": 11.4, "vddi": HALF}
-LANE = {"g": 1.0, "c": 1.7, "cross": 2.4, "latch": 3.0, "out": 3.6, "b": 4.4, "enb": 5.2, "inp": 0.3, "inn": 5.7}
+LANE = {"g": 1.0, "c": 1.7, "cross": 2.4, "latch": 3.0, "out": 3.6, "b": 4.4, "enb": 5.2, "inp": 0.3, "inn": 4.8}
+BUS_LANE = {"inp": 0.3, "inn": 5.7}  # Metal3 down to the bus, clear of the stage columns
 CAP_MIM_Y, CAP_PAD_Y = 9.6, 8.3  # input capacitor of the lower half, and the landing of its top plate
 ENB_Y = -0.5
 NA_TOP, NA_DRAIN = 3.9, 3.8
@@ -405,7 +404,6 @@ def buffer_half(kit, side, dummy=False):
     """One side of the buffer, drawn as the lower half."""
     spec = sizes("buffer")
     cell = gdstk.Cell(f"buffer_{'dummy_' if dummy else ''}{side}")
-    other = "n" if side == "p" else "p"
     driver = "3d" if side == "p" else "3"
 
     def mos(name, x, y, flip=False, drain_even=False, gate_gap=0.4, **override):
@@ -551,12 +549,11 @@ def buffer_cell(kit, dummy=False):
 
     # LATCH CROSSING
     # bp reaches the upper latch gates on the out lane and bn the lower ones on the cross lane, equal lengths.
-    stack(cell, LANE["out"], 15.45, 2, 3)
-    vwire(cell, 3, LANE["out"], 15.45, mirrored(14.9))
-    hwire(cell, 2, LANE["out"], LANE["latch"], mirrored(14.9))
-    stack(cell, LANE["cross"], mirrored(15.45), 2, 3)
-    vwire(cell, 3, LANE["cross"], mirrored(15.45), 14.9)
-    hwire(cell, 2, LANE["cross"], LANE["latch"], 14.9)
+    for lane, start, end in ((LANE["out"], 15.45, mirrored(14.9)), (LANE["cross"], mirrored(15.45), 14.9)):
+        stack(cell, lane, start, 2, 3)
+        vwire(cell, 3, lane, start, end)
+        stack(cell, lane, end, 2, 3)
+        hwire(cell, 2, lane, LANE["latch"], end)
 
     # ENABLE AND OUTPUT LANES
     vwire(cell, 3, LANE["enb"], ENB_Y, mirrored(3.3))
@@ -564,10 +561,10 @@ def buffer_cell(kit, dummy=False):
     vwire(cell, 3, LANE["out"], mirrored(10.1), 2 * HALF + 1.0)
 
     # INPUTS
-    # Both input lanes run the buffer's full height so that inp and inn carry the same wire.
+    # The inn lane is the longer one. Every ring node drives one inp and one inn, so all carry the same wire.
     for lane, landing_x, landing_y, mim_edge in ((LANE["inp"], 1.93, CAP_PAD_Y, CAP_MIM_Y + 0.31),
                                                  (LANE["inn"], 4.07, mirrored(CAP_PAD_Y), mirrored(CAP_MIM_Y + 0.31))):
-        vwire(cell, 4, lane, -1.4, 2 * HALF)
+        vwire(cell, 4, lane, -1.4, landing_y)
         hwire(cell, 4, lane, landing_x, landing_y)
         top_plate_landing(cell, landing_x, landing_y, mim_edge)
 
@@ -591,9 +588,11 @@ def buffer_row(top, kit, library):
     for k, x in enumerate(BUFFER_X):
         top.add(gdstk.Reference(cell, (x, BUFFER_Y)))
         for lane, node in zip(("inp", "inn"), BUFFERS[k]):
-            vwire(top, 3, x + LANE[lane], BUS_Y0, BUFFER_Y - 1.4)
-            stack(top, x + LANE[lane], BUFFER_Y - 1.4, 3, 4)
-            box(top, VIA[3], x + LANE[lane] - 0.095, track_y(node) - 0.095, x + LANE[lane] + 0.095, track_y(node) + 0.095)
+            column = x + BUS_LANE[lane]
+            vwire(top, 3, column, BUS_Y0, BUFFER_Y - 1.4)
+            stack(top, column, BUFFER_Y - 1.4, 3, 4)
+            hwire(top, 4, column, x + LANE[lane], BUFFER_Y - 1.4)
+            box(top, VIA[3], column - 0.095, track_y(node) - 0.095, column + 0.095, track_y(node) + 0.095)
         out_x, out_top = x + LANE["out"], BUFFER_Y + 2 * HALF + 1.0
         label(top, 3, f"ph{k}", out_x, out_top - 0.2)
     hwire(top, 2, BUS_X0 - BUFFER_WIDTH + 0.5, BUS_X1 - 0.5, BUFFER_Y + ENB_Y)
@@ -623,6 +622,20 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
     print(f"wrote {out.relative_to(ROOT)}")
+    if len(sys.argv) > 2 and sys.argv[1] == "--png":
+        picture(out, Path(sys.argv[2]))
+
+
+def picture(gds, png):
+    import klayout.lay
+
+    view = klayout.lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(KIT / "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 800, 900)
+    print(f"wrote {png}")
 
 
 if __name__ == "__main__":
