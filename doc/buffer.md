@@ -87,15 +87,34 @@ Attempts 1, 2 and 11 to 13 show the limit of sizing alone. The first-stage outpu
 | 24 | from 23, input inverter 2.4/1.2 u | T, SH, SC, FC | 49.9 to 57.2 | 9.8 / 91.8 | 0.46 / 0.39 | 3.4 | 9.1 | in the macro at slow_hot the outputs no longer swing full, rejected |
 | 25 | from 23, cross-coupled pair 0.8/0.5 u on cp and cn, bn parked high by a PMOS | T, SH, SC, FC | 49.5 to 52.6 | 6.7 / 89.8 | 0.54 / 0.47 | 6.1 | 7.6 | duty barely moves, parked current 140 to 340 uA through the header's body path, high level short at SH, rejected |
 | 26 | from 23, quarter dummy driver into 2.5 fF | T, SH, SC, FC | 49.3 to 52.9 | 6.2 / 91.2 | 0.44 / 0.37 | 5.0 | 6.2 | chosen: duty as 23, 8 % less current, 0.36 mW less in the macro |
+| 27 | from 26, two stages: the input pair drives a 5/3 u ng=2 driver from bp, NMOS footer in place of the header, bp and bn parked high through a local EN inverter | T, SH4, SC4, FH, V | 37.0 to 48.1 | 10.9 / 72.1 | 0.32 / 0.27 | 3.9 to 4.3 | 12.3 | fails SH4 and SC4, bp swings only 0.25 to 0.84 V into the driver gate |
+| 28 | 27 with footer 10 u ng=4, then input pair 4/2 u, then driver 4/2.5 u | T, SH4 | 43.6 to 49.3 | 10.4 / 79.7 | 0.32 to 0.36 | 4.1 to 6.3 | 11.8 | fails SH4 in every form, the 4/2 u pair adds 2 fF of ring load |
+| 29 | 28 with driver 2/1.2 u | SH4 | 43.2 to 43.8 | 16.6 / 72.5 | 0.17 / 0.18 | 4.1 | 13.5 | bp now swings 0.10 to 0.97 V, but the small driver cannot swing the selected input, so two stages cannot do both at ss |
+| 30 | four stages from inp (pair, 1/0.6 u, 3/1.8 u, driver 6/4 u ng=2) and three resizings | T, SH4, SC4, FH | 30.7 to 72.1 | 42.0 / 49.8 | 0.44 to 0.56 | 5.7 to 10.7 | 58.6 | fails, 140 to 150 ps at T because the 1 u stage is slow in absolute terms, ring load up |
+| 31 | from 26, 20 kohm self-bias, predriver P 2 to 3 u and N 1.5 to 2 u, driver 4/3 or 5/3.5 u (12 sizes) | T, SH4, SC4 | 9.3 to 98.1 | no edges at SC4 in one size | 0.44 to 0.50 | 4.8 to 5.5 | 158 | SH4 duty moves by tens of % for 0.5 u steps; only predriver 3/2 u with driver 5/3.5 u passes (SH4 50.6 %, SC4 52.7 %), at 0.50 mA |
+| 32 | 31's passing size in the macro | T, SC, SH, FH | macro 47.9 T, 50.6 SH, 47.4 FH | | 8.08 mW | 5.1 | | rejected: 3.892 GHz at T with the committed code, PH0 never rises at SC |
+| 33 | 32 without the dummy driver | all | 48.0 to 53.1 | 9.7 / 91.3 | 0.46 / 0.38 | 5.1 | 7.4 | every bench case swings full, SH4 50.8 %, SC4 53.1 % |
+| 34 | 33 in the macro | T, SC, SH, FH | macro 47.9 T, 50.7 SH, 47.4 FH | | 7.65 mW | 5.0 | | rejected: 3.897 GHz at T with the committed code, and the operating point fails at SC (timestep too small) |
+| 35 | 33 with 10 kohm | T, SH4, SC4 | 47.8 to 52.1 | 14.7 / 88.0 | 0.45 / 0.38 | 4.1 to 4.8 | 9.1 | SH4 high and SC4 low miss by 2 and 5 % |
+| 36 | 35 in the macro | T, SC, SH, FH | macro 46.7 T, 54.0 SC, 49.3 SH, 46.7 FH | | 7.78 mW | 4.1 to 4.8 | | rejected: 4.027 GHz at T with the committed code, duty and power worse at T |
+| 37 | 35 with predriver N 2.1 to 2.5 u, or P 3.5 u, or driver 5.5 to 6 u (14 sizes) | T, SH4, SC4 | 10.8 to 87.4 | no edges at SC4 in five sizes | 0.46 to 0.49 | 4.1 to 4.9 | 26.4 | knife edge: 0.1 u more predriver N moves SC4 from 52 to 62 % |
 
 Attempts 0 to 19 and 22 to 26 leave each coupling node biased by its own inverter, which is a single-pole loop and cannot oscillate. Attempts 3 to 21 close the bias around three inversions, which corrects the duty but makes every buffer an oscillator once the ring stops, for example in the first nanoseconds after EN. The buffer_stability row now holds that case. We went back to the local bias (attempts 23 and 26) and keep the duty at the slow corners as an open item.
 
+
+Attempts 27 to 37 aimed at 4 GHz at ss with the selected mux input. Macro rows are from `signoff sim signoff/butro.toml macro --samples 0` with the cell swapped in a scratch copy, and their duty is the worst output. None of them replaced attempt 26. They show three things.
+
+- At SH4 the coupling node swings only about 0.16 to 0.93 V around a trip point near 0.51 V, so the input inverter delays bp by about 50 ps and can swing it fully into about 3 um of gate only. Two stages cannot also drive the selected input (attempts 27 to 29), and in three stages the predriver sees a partial swing whose centre against its own trip point sets the duty, so 0.1 u of predriver width moves the SC4 duty by 10 % (attempts 31 and 37).
+- The ring's frequency follows the buffer's input load closely. Raising the self-bias resistor to 20 kohm adds about 0.5 fF in this bench, which is Miller load of the higher first-stage gain, and moved the typical carrier from 3.999 to 3.89 GHz at the committed code. Dropping the dummy driver took 0.5 fF off and moved it to 4.027 GHz. Either change needs a new trim search.
+- The macro puts the typical duty 1.5 to 2 % below this bench and the slow_cold duty about 1 to 2.5 % above it, in every size tried. The input inverter switches where its coupling node crosses its own mean, and the ring nodes are not symmetric trapezoids. The weak latch does not make the pair follow the differential crossing, and the 4x wider latch of the phase-spread attempts brought the typical macro duty to 50.2 %, so a stage that responds to inp minus inn is the lever. Sizing after the pair cannot correct typical and slow_cold together, because they need opposite shifts.
+
+A mismatch split in this bench (typical, 12 seeds of the kit's mismatch library, two buffers each, rising delay from the differential input crossing to VDD/2 at `out`) gives a rise-delay sigma of 1.91 ps for attempt 26. With the mismatch of one group switched off by `mm_ok=0` it is 1.15 ps without the input pair, 1.46 ps without the latch, 1.29 ps without the predrivers and 1.70 ps without the driver. The input pair is the largest share, the driver the smallest. The kit draws a 2 nm length mismatch per instance whatever its width, which is 1.5 % of current at L = 0.13 um for every device.
 
 ## Limitations
 
 - The duty at the slow corners is 51.8 and 52.7 % in this bench, just outside 50 +- 1.5 %. Each stage adds a skew whose sign depends on its P/N ratio and the corner, so no single ratio centres typical and ss together (attempts 2, 11 to 13 and 22).
 - In the macro the ring nodes are not the trapezoids of this bench, and the duty there differs by up to 2 % from the table above (macro bench, see the README).
-- At 4 GHz the slow corners do not swing full. The ring reaches only about 3.3 to 3.4 GHz at 1.08 V, so the macro never asks for it, but there is no margin.
+- At 4 GHz the slow corners do not swing full. The ring reaches only about 3.3 to 3.4 GHz at 1.08 V, so the macro never asks for it, but there is no margin. Attempt 33 swings full at SH4 and SC4 in this bench but costs 0.4 fF of ring load and fails the macro (attempt 34).
 - The selected-versus-unselected shift is -6 to +4 ps over the corners. The rotating select of the macro bench takes each PHk while it is selected, so the phase rows see the shifted edge.
 - A buffer draws 0.44 mA selected and 0.37 mA unselected at typical, about 3.0 mA for eight, which is most of the power budget after the ring.
 
