@@ -98,6 +98,14 @@ Attempts 1, 2 and 11 to 13 show the limit of sizing alone. The first-stage outpu
 | 35 | 33 with 10 kohm | T, SH4, SC4 | 47.8 to 52.1 | 14.7 / 88.0 | 0.45 / 0.38 | 4.1 to 4.8 | 9.1 | SH4 high and SC4 low miss by 2 and 5 % |
 | 36 | 35 in the macro | T, SC, SH, FH | macro 46.7 T, 54.0 SC, 49.3 SH, 46.7 FH | | 7.78 mW | 4.1 to 4.8 | | rejected: 4.027 GHz at T with the committed code, duty and power worse at T |
 | 37 | 35 with predriver N 2.1 to 2.5 u, or P 3.5 u, or driver 5.5 to 6 u (14 sizes) | T, SH4, SC4 | 10.8 to 87.4 | no edges at SC4 in five sizes | 0.46 to 0.49 | 4.1 to 4.9 | 26.4 | knife edge: 0.1 u more predriver N moves SC4 from 52 to 62 % |
+| 38 | from 26, latch 1.2/0.6 u (four times wider) | T, SC, SH, FH | 49.1 to 55.3 | 8.9 / 90.6 | 0.49 / 0.42 | 0.5 to 3.7 | 7.9 | SC moves from 52.7 to 55.3 %, delay up by 15 to 23 ps |
+| 39 | latch 2.4/1.2 u | T, SC, SH, FH | 46.0 to 51.5 | 15.5 / 82.2 | 0.55 / 0.49 | 0.2 to 3.5 | 9.3 | fails swing at SC and SH, delay 150 to 200 ps |
+| 40 | from 26, set-reset output: driver PMOS gated by an inverter on cp (cp a NOR with enb for the park), driver NMOS gated by cn, weak keeper on out | T, SC4 | 21.6 to 40.6 | 6.3 / 68.6 | 0.54 / 0.48 | 4.2 to 4.5 | 7.2 | the rise path has one inversion more (28 ps at T), and cp and cn overlap, so pull-up and pull-down fight on every falling edge |
+| 41 | 40 with the pull-down through two more inverters and a series NMOS gated by cn | T, SC4 | no edges | out 0.68 to 1.26 V at T | | | | the gated pull-down conducts for about 40 ps only, because the fifth inversion arrives after cn has fallen again |
+| 42 | from 26, cp and cn drive 2 u NMOS into a cross-coupled inverter keeper (1/0.5 u), output inverter on the set node | T, SC4 | no edges | out 0.90 to 1.23 V at T | | | | the keeper cannot lift the driver gate above 0.88 V |
+| 43 | 42 with a split driver, PMOS from the set node and NMOS through an inverter from the reset node | T, SC4 | 33.5 to 35.5 at T, no edges at SC4 | 5.7 / 90.8 at T | 0.79 / 0.73 | 4.9 | 3.4 | the driver NMOS lets go only after the keeper flips, about 85 ps of contention on every rising edge |
+| 44 | from 26, a set node pulled up by a PMOS on bn and down by NMOS on cp and bn in series, driver PMOS on the set node, driver NMOS on cn | T, SH, SC, FH, FC, SH4, SC4, V | 11.0 to 44.1, no edges at SC, SH4, SC4 | -0.4 / 54.3 at SH | 0.45 / 0.40 | 3.6 to 4.7 | 24.9 | no park gating needed, but the rise path is 31 ps longer at T, and at ss the stack gated by the partial-swing bn cannot pull the set node down |
+| 45 | 44 with the inn-side predriver at 1.2/2.3, 1.0/2.5 or 0.8/2.7 u to delay the fall, set gate 2/2.5 or 3/3 u | T, SC4, and SH, SC, FH, FC, SH4, V for 1.0/2.5 u | 37.9 to 55.8 at T, 46.8 to 51.3 at FH and FC, no edges at SH, SC, SH4, SC4, V | 21.2 / 80.5 at T | 0.40 to 0.43 | 3.8 to 4.7 | 13.9 | knife edge, 0.2 u of predriver PMOS moves the T duty by 11 % |
 
 Attempts 0 to 19 and 22 to 26 leave each coupling node biased by its own inverter, which is a single-pole loop and cannot oscillate. Attempts 3 to 21 close the bias around three inversions, which corrects the duty but makes every buffer an oscillator once the ring stops, for example in the first nanoseconds after EN. The buffer_stability row now holds that case. We went back to the local bias (attempts 23 and 26) and keep the duty at the slow corners as an open item.
 
@@ -110,6 +118,12 @@ Attempts 27 to 37 aimed at 4 GHz at ss with the selected mux input. Macro rows a
 
 A mismatch split in this bench (typical, 12 seeds of the kit's mismatch library, two buffers each, rising delay from the differential input crossing to VDD/2 at `out`) gives a rise-delay sigma of 1.91 ps for attempt 26. With the mismatch of one group switched off by `mm_ok=0` it is 1.15 ps without the input pair, 1.46 ps without the latch, 1.29 ps without the predrivers and 1.70 ps without the driver. The input pair is the largest share, the driver the smallest. The kit draws a 2 nm length mismatch per instance whatever its width, which is 1.5 % of current at L = 0.13 um for every device.
 
+Attempts 38 to 45 tried a wider first-stage latch and four set-reset output stages in this bench, at typical and the slow 4 GHz rows first. None was good enough to run in the macro, and phase_sigma was not run for any of them.
+
+- A wider first-stage latch makes the pair switch at the differential crossing but slows it, so the slow corners lose swing before the typical duty gains anything in this bench (attempts 38 and 39).
+- An output stage that takes its rising edge from cp rising and its falling edge from cn rising must add one inversion to one of the two paths, because both triggers rise and the output edges are opposite. The extra stage costs 28 to 31 ps of imbalance at typical. Gating that stops the pull-up and pull-down from overlapping has a margin of that same stage, so the imbalance cannot be trimmed away without closing the margin (attempts 40, 41 and 44). A ratioed set-reset latch avoids the margin problem only if cp and cn never overlap, and its keeper is then too weak to drive the output stage (attempts 42 and 43).
+- The first-stage self-bias is itself a single-pole duty loop. It holds the mean of bp at the trip point, so the duty of bp follows the trip point over VDD. A filtered loop from `out` can only add to that through a resistor into the coupling node, and the coupling corner keeps that resistor above about 10 kohm. From the slope of the coupling node we estimate its loop gain in running operation well below one. A stopped ring leaves the three stages at their trip points with a high small-signal gain, which by the same estimate needs a pole below a few MHz for stability. The loop would then take far longer than the 5 ns start-up to settle, so we did not build it.
+
 ## Limitations
 
 - The duty at the slow corners is 51.8 and 52.7 % in this bench, just outside 50 +- 1.5 %. Each stage adds a skew whose sign depends on its P/N ratio and the corner, so no single ratio centres typical and ss together (attempts 2, 11 to 13 and 22).
@@ -118,4 +132,4 @@ A mismatch split in this bench (typical, 12 seeds of the kit's mismatch library,
 - The selected-versus-unselected shift is -6 to +4 ps over the corners. The rotating select of the macro bench takes each PHk while it is selected, so the phase rows see the shifted edge.
 - A buffer draws 0.44 mA selected and 0.37 mA unselected at typical, about 3.0 mA for eight, which is most of the power budget after the ring.
 
-The next step we see is an output stage whose rising and falling edges both come from the same kind of transition of the two matched halves, for example a set-reset stage driven from the two predrivers. Its duty would then follow the 180-degree spacing of the ring nodes rather than the stage skews, without a loop that can oscillate.
+A buffer that centres the duty in the macro needs a stage that responds to inp minus inn with full swing at ss, or a duty loop with an active integrator whose authority is limited so that it cannot flip a static chain. Both cost devices and power that the present budget does not show.
