@@ -50,6 +50,8 @@ let vnode = v(vbp)
 set v_vbp = "$&vnode"
 let vnode = v(iref)
 set v_iref = "$&vnode"
+let vnode = v(xbias.ar)
+set v_ar = "$&vnode"
 alterparam pvt=15
 reset
 op
@@ -97,6 +99,7 @@ echo "dnl_pvt_15_16 = $&dnl_p16"
 echo "dnl_acq_31_32 = $&dnl_a32"
 echo "v_vbp = $v_vbp"
 echo "v_iref = $v_iref"
+echo "v_ar = $v_ar"
 
 * VBP RECOVERY
 alterparam vstep=1
@@ -134,6 +137,46 @@ let i_120_110 = i(vr)[20] * 1e3
 echo "i_vdd120_vr0p70_ma = $&i_120_070"
 echo "i_vdd120_vr0p96_ma = $&i_120_096"
 echo "i_vdd120_vr1p10_ma = $&i_120_110"
+
+* CURRENT VS VDD AT FIXED VR
+alterparam vrset=0.96
+alterparam vdd=1.08
+reset
+op
+let ima = i(vr) * 1e3
+set i_096_108 = "$&ima"
+alterparam vdd=1.2
+reset
+op
+let ima = i(vr) * 1e3
+set i_096_120 = "$&ima"
+alterparam vdd=1.32
+reset
+op
+let ima = i(vr) * 1e3
+set i_096_132 = "$&ima"
+alterparam vrset=0.98
+alterparam vdd=1.08
+reset
+op
+let ima = i(vr) * 1e3
+set i_098_108 = "$&ima"
+alterparam vdd=1.2
+reset
+op
+let ima = i(vr) * 1e3
+set i_098_120 = "$&ima"
+alterparam vdd=1.32
+reset
+op
+let ima = i(vr) * 1e3
+set i_098_132 = "$&ima"
+echo "i_vr0p96_vdd108_ma = $i_096_108"
+echo "i_vr0p96_vdd120_ma = $i_096_120"
+echo "i_vr0p96_vdd132_ma = $i_096_132"
+echo "i_vr0p98_vdd108_ma = $i_098_108"
+echo "i_vr0p98_vdd120_ma = $i_098_120"
+echo "i_vr0p98_vdd132_ma = $i_098_132"
 
 .endc
 .end

@@ -25,21 +25,36 @@ xrg rg vss vss rppd w=1u l=37u                         ; 10 kohm, puts the mirro
 * Runs 400 uA so that 1/gm at VBP is about 170 ohm against the 3.5 pF of bank gates. The enable
 * kick must settle to 0.5 % of the bank current within 10 ns of EN.
 xmr ar vbp vdd vdd sg13_lv_pmos w=11.5u l=0.18u ng=8 m=20  ; twenty slices
-xmcr vbp vcb ar vdd sg13_lv_pmos w=400u l=0.25u ng=80    ; cascode, same density as the replica
+* Two cascodes share the reference current, so ar sits one VSG above the lower of their gates.
+* Both are in one n-well tied to ar. With the body on VDD the threshold would follow VDD - ar.
+xmcr vbp vcr ar ar sg13_lv_pmos w=400u l=0.25u ng=80     ; level, 1 uA/um
+xmcq vbp vcq ar ar sg13_lv_pmos w=400u l=0.25u ng=80     ; clamp, 1 uA/um
 
-* CASCODE GATE
-* The resistor drop sets the reference drain-source voltage to the bank headroom at VR = 0.96 V.
+* REFERENCE DRAIN LEVEL
+* From 1.2 V up the level holds ar near 1.0 V, the VR of the ring at 4 GHz, so the reference and
+* the bank slices see the same VDS and the copy ratio holds with both near triode. The level is
+* referred to VSS and fed from IREF, so VDD does not reach it.
+xml al iref vdd vdd sg13_lv_pmos w=11.5u l=0.18u ng=8    ; one slice, 20 uA
+xmcl vcr vcb al vdd sg13_lv_pmos w=20u l=0.25u ng=4
+xrl vcr vss vss rppd w=1u l=105u                         ; 28 kohm, 0.56 V
+
+* CASCODE GATES
+* The clamp gate vcq keeps ar about 0.05 V below VDD. At 1.08 V and the ss corners it takes over
+* from the level, which rises there by 60 to 90 mV and would leave the reference with no VDS.
 * The branch is self-biased by resistors, so it has no zero-current state.
-xrb vdd rb vss rppd w=1u l=44u                          ; 12 kohm, 0.24 V at 20 uA
-xmb vcb vcb rb vdd sg13_lv_pmos w=20u l=0.25u ng=4      ; cascode replica at 1 uA/um
+xrq vdd rq vss rppd w=1u l=10u                          ; 3.1 kohm, 0.05 V at 17 uA
+xmb vcq vcq rq rq sg13_lv_pmos w=20u l=0.25u ng=4       ; replica of the reference cascodes at 1 uA/um
+xrb vcq vcb vss rppd w=1u l=34u                         ; 9.3 kohm, 0.24 V together with xrq at 20 uA
 xrc vcb vss vss rppd w=1u l=92u                         ; 25 kohm, sets 20 uA from vcb near 0.5 V
 
 * DECOUPLING
 * Kept small because the bank gates already dominate the VBP capacitance and a larger cap
 * only stretches the recovery after enable. It filters trim-switching charge.
 xcd vbp vdd cap_cmim w=20u l=20u                       ; 0.6 pF
-* The cascode gates hang on resistors of 10 to 25 kohm, so the enable kick coupled through the
-* cascodes' Cgd would take tens of ns to leave them. These caps keep it out.
+* The cascode gates see the enable kick through Cgd. vcr hangs on 28 kohm and would hold it for
+* tens of ns, so every cascode gate is decoupled to the rail that it is referred to.
 xccb vcb vdd cap_cmim w=30u l=30u                      ; 1.4 pF, against 0.1 pF of cascode Cgd
+xccq vcq vdd cap_cmim w=30u l=30u                      ; 1.4 pF
+xccr vcr vss cap_cmim w=30u l=30u                      ; 1.4 pF
 xcng ngc vss cap_cmim w=20u l=20u                      ; 0.6 pF
 .ends

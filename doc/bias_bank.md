@@ -8,19 +8,38 @@ The channel length is set by the VBP time constant rather than by matching. At a
 
 | Group | Devices | Current at typical |
 |---|---|---|
-| Base I_0 | 80 slices, one line with m=80 | 1.69 mA |
-| PVT unit I_p | 34.5u/0.18u (three slices), 31 lines | 63.5 uA |
-| ACQ unit I_a | 1.73u/0.18u (0.15 slice), 63 lines | 3.18 uA |
+| Base I_0 | 80 slices, one line with m=80 | 1.74 mA |
+| PVT unit I_p | 34.5u/0.18u (three slices), 31 lines | 65.1 uA |
+| ACQ unit I_a | 1.73u/0.18u (0.15 slice), 63 lines | 3.26 uA |
 
 Each PVT and ACQ unit has its own instance line so that it draws its own mismatch. The units of one bit share a gate node. When the bit is high, a transmission gate ties the node to VBP, and when it is low a PMOS pulls the node to VDD. The complement comes from a local inverter on VDD. The transmission gates are scaled with the group load.
 
 ## Bias
 
-IREF is pulled out of the input diode, five slices behind a PMOS cascode, so the pin sits near VDD - 0.45 V. A cascoded copy of the input feeds an NMOS mirror (L = 2 um) with a gain of four into the VBP reference, twenty slices behind its own cascode. The reference therefore runs at 400 uA, and 1/gm at VBP is about 170 ohm. Both NMOS drains are cascoded from a replica branch so that they sit at the same voltage near 0.2 V.
+IREF is pulled out of the input diode, five slices behind a PMOS cascode, so the pin sits near VDD - 0.45 V. A cascoded copy of the input feeds an NMOS mirror (L = 2 um) with a gain of four into the VBP reference, twenty slices behind two cascodes. The reference therefore runs at 400 uA, and 1/gm at VBP is about 170 ohm. Both NMOS drains are cascoded from a replica branch so that they sit at the same voltage near 0.2 V.
 
-All PMOS cascode gates come from one replica branch. A 12 kohm rppd drops 0.24 V at 20 uA above a diode-connected replica of the cascodes at the same density, so the reference drains sit at VDD - 0.24 V, which is the bank headroom at VR = 0.96 V. The branch is self-biased through a 25 kohm resistor, so it has no zero-current state. The bias draws about 0.66 mA whether the ring runs or not, with IREF included. Both cascode gate nodes are decoupled (1.4 pF and 0.6 pF), so the enable kick that reaches them through the cascodes' Cgd stays small.
+The reference drain (node ar) is held near the VR of the running ring rather than at a fixed drop below VDD. At the trimmed code VR is close to 1.0 V at every supply, so the bank slices run at VDS = VDD - VR, about 0.1 V at 1.08 V. A reference whose drain sits at the same level sees the same VDS, and the copy ratio holds with both close to triode. With the drain at VDD - 0.24 V, as in the first circuit, the mid code at VR = 0.96 V carried 2.50 mA at 1.08 V and 2.97 mA at 1.32 V (same testbench, typical).
 
-VBP is decoupled to VDD with a 0.6 pF cap_cmim. The bank gates already dominate the VBP capacitance, and a larger cap would only lengthen the recovery after enable.
+Two 400 um cascodes share the reference current between ar and VBP, and ar settles one VSG above the lower of their gates:
+
+- The level cascode has its gate at vcr, a 20 uA copy of IREF in a 28 kohm rppd. This puts ar at 1.00 V at typical, and no path from VDD reaches it.
+- The clamp cascode has its gate one replica VSG below VDD - 0.05 V, so ar comes no closer to VDD than 40 to 50 mV.
+
+The clamp is there for the ss corners at 1.08 V. The level rises by 60 to 90 mV at ss with the worst-case rppd, and without the clamp the reference runs out of VDS there. In a DC run at slow_cold with no clamp, VBP falls to 0.11 V with the NMOS sink in triode. The handover between the two cascodes is soft, a few nVt wide, so at typical and 1.08 V the clamp already pulls ar from 0.995 V to 0.977 V. The clamp offset therefore trades supply pushing against the lowest code at slow_cold:
+
+| Clamp resistor | Supply pushing, typical | Lowest code, slow_cold |
+|---|---|---|
+| none | 0.94 % | 3.66 GHz |
+| 3.1 kohm (chosen) | 2.17 % | 3.39 GHz |
+| 3.6 kohm | 2.44 % | 3.31 GHz |
+
+These figures are from schematic runs of the supply and range testbenches. The supply runs used PVT = 11, ACQ = 45 at typical, which gives 4.04 to 4.05 GHz at 1.2 V. The row without the clamp had a VBP floor follower in its place.
+
+Both cascodes sit in one n-well tied to ar. With the body on VDD their threshold would follow VDD - ar, and ar would move with the supply.
+
+One resistor-biased branch makes both VDD-referred gates. About 20 uA flows from VDD through 3.1 kohm, a diode-connected replica of the reference cascodes and 9.3 kohm into 25 kohm, so the branch has no zero-current state. The clamp gate vcq is taken above the 9.3 kohm and the input cascode gate vcb below it, which holds the input slices at a VDS of about 0.24 V. The level branch is a cascoded copy of IREF, so it conducts whenever IREF does. No feedback loop is added to the bias. The bias draws about 0.69 mA whether the ring runs or not, with IREF included.
+
+VBP is decoupled to VDD with a 0.6 pF cap_cmim. The bank gates already dominate the VBP capacitance, and a larger cap would only lengthen the recovery after enable. Every cascode gate is decoupled to the rail that it is referred to (1.4 pF each), and ngc has 0.6 pF, so the enable kick that reaches them through Cgd stays small. This matters most for vcr, which hangs on 28 kohm.
 
 | Pin | Direction | Notes |
 |---|---|---|
@@ -36,34 +55,50 @@ VBP is decoupled to VDD with a 0.6 pF cap_cmim. The bank gates already dominate 
 
 ## Results
 
-All figures are from schematic runs of `benches/bank_dc.spice` made by `sizing/bank_dc.py`, which writes `sizing/tables/bank_dc.csv`. The testbench draws IREF as 100 uA in parallel with 200 kohm and holds VR at 0.96 V. VDD is the corner supply unless a column says otherwise. Note that the 200 kohm adds 3 to 5 uA to the reference, so the currents are about 4 % above the nominal ratios.
+All figures are from schematic runs of `benches/bank_dc.spice` made by `sizing/bank_dc.py`, which writes `sizing/tables/bank_dc.csv`. The testbench draws IREF as 100 uA in parallel with 200 kohm and holds VR at 0.96 V. VDD is the corner supply unless a column says otherwise. Note that the 200 kohm adds 3 to 5 uA to the reference, so the currents at typical and at the fast corners are about 4 % above the nominal ratios.
+
+At the slow corners the clamp holds ar at 1.02 to 1.04 V, so the reference runs at a VDS of 40 to 65 mV while the bank at VR = 0.96 V has 0.12 V. The bank then carries 1.3 to 1.7 times its nominal ratio. In the running macro VR rises until the two VDS are close, so these columns overstate the running current.
 
 | Quantity | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Lowest code (mA) | 1.693 | 1.530 | 1.507 | 1.784 | 1.802 |
-| Highest code (mA) | 3.861 | 3.489 | 3.437 | 4.068 | 4.106 |
-| PVT=16, ACQ=32 (mA) | 2.810 | 2.540 | 2.501 | 2.961 | 2.989 |
-| Mean PVT step (uA) | 63.5 | 57.4 | 56.5 | 66.9 | 67.5 |
-| Mean ACQ step (uA) | 3.18 | 2.88 | 2.83 | 3.33 | 3.36 |
-| ACQ span (I_p) | 3.16 | 3.16 | 3.16 | 3.14 | 3.14 |
+| Lowest code (mA) | 1.736 | 2.883 | 2.209 | 1.688 | 1.745 |
+| Highest code (mA) | 3.960 | 6.577 | 5.038 | 3.850 | 3.976 |
+| PVT=16, ACQ=32 (mA) | 2.883 | 4.787 | 3.667 | 2.802 | 2.895 |
+| Mean PVT step (uA) | 65.1 | 108.1 | 82.8 | 63.3 | 65.4 |
+| Mean ACQ step (uA) | 3.26 | 5.42 | 4.15 | 3.16 | 3.25 |
+| ACQ span (I_p) | 3.15 | 3.16 | 3.16 | 3.15 | 3.13 |
 | DNL, PVT 15 to 16 (LSB) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| DNL, ACQ 31 to 32 (LSB) | 0.000 | 0.000 | 0.000 | 0.000 | -0.009 |
-| VBP (V) | 0.729 | 0.536 | 0.588 | 0.891 | 0.947 |
-| VBP recovery to 0.5 % (ns) | 1.78 | 1.75 | 1.91 | 1.68 | 2.01 |
+| DNL, ACQ 31 to 32 (LSB) | 0.000 | 0.000 | -0.002 | -0.003 | -0.009 |
+| VBP (V) | 0.728 | 0.490 | 0.557 | 0.894 | 0.949 |
+| Reference drain ar (V) | 1.001 | 1.037 | 1.015 | 0.946 | 0.976 |
+| VBP recovery to 0.5 % (ns) | 1.48 | 5.32 | 4.01 | 1.84 | 2.39 |
 
 The DNL figures contain no mismatch, because the corner models carry none. They only show that VBP does not move with the code. Mismatch DNL needs a Monte Carlo run, which has not been made.
 
-The recovery is measured from the end of a 100 ps VR step from VDD to 0.96 V at PVT=16, ACQ=32 to the last time the bank current is outside 0.5 % of its final value. The displacement current through the unit drain capacitance is part of the early error, and the deviation 0.1 ns after the edge is 50 to 140 %.
+The recovery is measured from the end of a 100 ps VR step from VDD to 0.96 V at PVT=16, ACQ=32 to the last time the bank current is outside 0.5 % of its final value. The displacement current through the unit drain capacitance is part of the early error, and the peak deviation after the edge is 30 to 96 %. The recovery is longer at the slow corners because the reference runs near triode there. The start-up testbench still settles within 0.08 % from 10 ns after EN at every corner.
+
+Current against VDD at PVT=16, ACQ=32 and fixed VR (mA):
+
+| VR | VDD | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| 0.96 V | 1.08 V | 2.896 | 4.787 | 3.667 | 2.560 | 2.489 |
+| 0.96 V | 1.20 V | 2.883 | 3.344 | 3.107 | 2.717 | 2.739 |
+| 0.96 V | 1.32 V | 2.895 | 3.126 | 3.010 | 2.802 | 2.895 |
+| 0.98 V | 1.08 V | 2.736 | 4.474 | 3.423 | 2.432 | 2.347 |
+| 0.98 V | 1.20 V | 2.838 | 3.289 | 3.060 | 2.675 | 2.700 |
+| 0.98 V | 1.32 V | 2.864 | 3.089 | 2.980 | 2.771 | 2.867 |
+
+At typical the current moves by 0.5 % over the supply range at VR = 0.96 V and by 4.5 % at 0.98 V, where the clamp already pulls ar down at 1.08 V. The same testbench with the first bias, which held ar at VDD - 0.24 V, gives 2.502, 2.810 and 2.968 mA at 0.96 V and 2.372, 2.767 and 2.935 mA at 0.98 V. Only the typical column matters for supply pushing. The slow columns show the clamp at work and the fast ones a reference in saturation.
 
 Current against VR at PVT=16, ACQ=32 (mA):
 
 | VR | VDD | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| 0.70 V | 1.08 V | 3.135 | 3.217 | 3.133 | 3.119 | 3.091 |
-| 0.96 V | 1.08 V | 2.502 | 2.540 | 2.501 | 2.490 | 2.486 |
-| 0.70 V | 1.20 V | 3.236 | 3.316 | 3.213 | 3.234 | 3.197 |
-| 0.96 V | 1.20 V | 2.811 | 2.843 | 2.823 | 2.795 | 2.825 |
-| 1.10 V | 1.20 V | 2.315 | 2.338 | 2.299 | 2.315 | 2.310 |
+| 0.70 V | 1.08 V | 3.645 | 6.199 | 4.682 | 3.209 | 3.095 |
+| 0.96 V | 1.08 V | 2.896 | 4.787 | 3.667 | 2.560 | 2.489 |
+| 0.70 V | 1.20 V | 3.319 | 3.893 | 3.536 | 3.145 | 3.100 |
+| 0.96 V | 1.20 V | 2.884 | 3.345 | 3.108 | 2.718 | 2.740 |
+| 1.10 V | 1.20 V | 2.372 | 2.729 | 2.516 | 2.254 | 2.244 |
 
 The full sweeps are written to `build/sizing/bank_dc_<corner>/bank_vr_vdd108` and `bank_vr_vdd120`.
 
