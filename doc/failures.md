@@ -36,9 +36,23 @@ To save power the input inverters were cut from 3/1.5 um to 2.4/1.2 um. The buff
 
 The first noise run aborted, because the input source of the `.noise` analysis had no AC value. It now has `ac 1`.
 
-## Supply pushing and VR
+## supply_pushing
 
-At the code for 4.36 GHz at typical VR was 1.075 V at 1.2 V and 1.015 V at 1.08 V, and the frequency moved 12.7 % over the supply range (supply bench). The ring needs about 1.0 V on VR at 4 GHz with its loads, so the bank leaves saturation at 1.08 V. This is not fixed. It needs a ring that runs at a lower VR for the same frequency, which the slow corners and the power budget both resist.
+The trimmed frequency must move at most 4 % over 1.08 to 1.32 V at typical. In the first circuit the VBP reference ran with its drain held 0.24 V below VDD, while the bank's drain sits at VR, which the ring holds near 1.0 V at 4 GHz. At 1.08 V the bank then had about 0.1 V and the reference 0.24 V, so the copy ratio followed VDD.
+
+| Attempt | Change | Run | Figure |
+|---|---|---|---|
+| 1 | code for 4.36 GHz at typical | supply bench | 12.7 %, VR 1.075 V at 1.2 V and 1.015 V at 1.08 V |
+| 2 | committed first circuit | supply bench, sign-off run | 7.6 % |
+| 3 | reference drain following VR through a replica and a filter, park and run gates | review of the plan change, own bench of the reviewer | not built: a slow positive loop that leaves 1.1 to 4.9 % current error 10 ns after EN (`doc/design_review.rst`) |
+| 4 | reference drain at a VSS-referred level, IREF copy into rppd 88u, cascode body tied to its source | bias and bank DC sweep, typical | level 0.916 V, too low, mid-code span 8 to 19 % |
+| 5 | level resistor 103u, level 0.993 V | supply bench at the committed code | 2.07 % at 4.146 GHz, but at slow_cold the level leaves the reference with no VDS (VBP 0.11 V in the DC bench) |
+| 6 | 5 with a 100u clamp cascode below VDD - 0.05 V | DC bench, typical and slow_cold | clamp too weak, VBP 0.29 V at slow_cold |
+| 7 | 5 with an NMOS follower as a VBP floor | supply bench, startup at every corner, range | 0.94 %, start-up met everywhere, but the lowest code at slow_cold rose to 3.66 GHz against 3.6, rejected |
+| 8 | level 105u and a full-size clamp cascode, clamp resistor 3.6 kohm | supply bench, range at slow_cold | 2.44 %, lowest code 3.31 GHz at slow_cold |
+| 9 | as 8 with 3.1 kohm | supply bench, startup at every corner, range at slow_cold, slow_hot and fast_cold | 2.17 %, kept |
+
+All figures are from schematic runs with `signoff sim`, and attempts 7 to 9 ran the supply bench at PVT 11, ACQ 45 (4.05 GHz) because the committed code was not yet retrimmed. The figure of the committed tree on the extracted core is in the README.
 
 ## untrimmed_highest
 
