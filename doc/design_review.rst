@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the specification and the plan,
-and a second review of the plan added three cases. Each finding is kept here with its failing case,
-its severity, the fix that the circuit carries and the run or test that covers it. Figures quoted
-as results come from the schematic runs named in the last column.
+and a second review of the plan added three cases (13 to 15). The first circuit on transistors was
+then read at a review of its netlists and sign-off waveforms (16 to 21). The change of the VBP
+reference was reviewed before it was built by a reviewer who saw only the specification and the
+changed plan, and who worked its cases on an own bench of the kit's devices (22 to 25). Each finding
+is kept here with its failing case, its severity, the fix that the circuit carries and the run or
+test that covers it. Figures quoted as results come from the schematic runs named in the last
+column.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +113,77 @@ as results come from the schematic runs named in the last column.
      - The start-up bench runs 23 ns after EN and prints the largest period error from 10 ns on.
        It meets 0.5 % at every corner, at slow_cold by 0.001 % only (``doc/startup.md``).
      - ``enable_settling`` row at every corner
+   * - 16
+     - At 1.08 V the slow corners are capped by the ring, and the buffer was sized for the 3.3 GHz
+       found there. The selected output peaks only 12 mV above the full-swing level at slow_hot,
+       so any gain in ring speed can fail function_corners.
+     - serious
+     - Not fixed. Nineteen buffer redesigns (``doc/buffer.md``, attempts 27 to 46) either failed
+       the 4 GHz slow cases or failed the macro. The extracted ring stays below the slow-corner
+       frequency at which the buffer loses swing, which ``function_corners`` shows at every corner.
+       The buffer at 4 GHz at ss is listed in ``signoff/pending``.
+     - ``core_alone`` and ``macro`` at every corner; ``make buffer`` cases slow_hot_4g and
+       slow_cold_4g
+   * - 17
+     - The bank current follows VDD, because the reference drain sits 0.24 V below VDD while the
+       bank's sits at VR (2.50 mA at 1.08 V and 2.81 mA at 1.2 V for the mid code at VR 0.96 V).
+     - serious
+     - The reference drain is held at a VSS-referred level near the VR of 4 GHz, with a clamp
+       cascode that keeps it 50 mV under VDD at the slow corners. No loop was added. The mid code
+       now spans 0.5 % over the supply range at VR 0.96 V (``doc/bias_bank.md``).
+     - ``supply`` at typical; bank DC bench against VDD at fixed VR
+   * - 18
+     - The range bench did not save VR, so the miss of the highest code could not be split between
+       the bank and the ring.
+     - serious
+     - The range bench prints VR and VRN at both codes. VR stays within 50 mV of VDD at the
+       highest code at the slow corners, so the ring sets that figure.
+     - ``range`` at every corner; ``test_range_command``, ``test_range_needs_vrn``
+   * - 19
+     - The buffer bench drives trapezoids and gave 49.0 to 50.4 % duty where the macro gave 47.2
+       to 55.3 %.
+     - serious
+     - ``core_alone`` drives the buffers from the ring itself and prints duty and phase error.
+       Its duty agrees with the macro's at typical (47.2 % in both, schematic).
+     - ``core_alone`` at every corner
+   * - 20
+     - The settling reference of the start-up bench was the mean of its own last five cycles,
+       which were still creeping at slow_cold.
+     - minor
+     - A second transient in the same deck starts from the running operating point, and its
+       settled period is the reference.
+     - ``enable_settling`` at every corner; ``test_startup_against_settled_reference``
+   * - 21
+     - ``make`` on a fresh clone ends in ``make: *** Error 1`` because duty_cycle misses at
+       typical.
+     - minor
+     - The README says what the exit status of ``make`` means and which rows are still open at
+       typical.
+     - a fresh clone
+   * - 22
+     - The planned reference whose drain follows VR through a replica and a filter is a slow
+       positive loop. Its gain is 0.34 to 0.49, and the enable edge leaves 1.1 to 4.9 % of current
+       error 10 ns after EN at every corner, against 0.5 % of period.
+     - serious
+     - Not built. The reference drain is held at a VSS-referred level instead (finding 17), which
+       adds no loop.
+     - ``startup`` at every corner
+   * - 23
+     - The 20 mV drop of the replica's filter resistor is trimmed out only at 1.2 V, so it grows
+       at 1.08 V.
+     - minor
+     - Not applicable to the built circuit, which has no filter in the reference path.
+     - ``supply`` at typical
+   * - 24
+     - At ff, 1.32 V and the lowest code the VR-following cascode leaves saturation, because VR
+       falls below VBP.
+     - minor
+     - Not applicable to the built circuit. The level cascode's gate is referred to VSS, and the
+       DC bench shows the reference current at every corner.
+     - bank DC bench at fast_cold and fast_hot
+   * - 25
+     - The order of footer and park/run gates after EN decides the settling, and nothing enforced
+       it.
+     - minor
+     - Not applicable to the built circuit, which has no park/run gates in the bias.
+     - ``startup`` at every corner
