@@ -69,7 +69,7 @@ Attempt 2 is kept. A smaller park device and a lower footer drop are free at typ
 
 The row stays unmet at the slow corners with 3.55 GHz at slow_hot as the best figure of the committed design. Reaching 4.4 GHz there needs about 24 % more speed from a ring that is within 10 % of the 3.94 GHz that the sizing sweep found for any loaded ring.
 
-## Phase spread under mismatch
+## phase_sigma
 
 The 30 fixed-seed samples at typical give a mean rms adjacent-phase error of 3.8 degrees against 2 degrees (macro bench). Single samples show errors of up to 10 degrees that alternate in sign along the phase order. This is not fixed. Two attempts, each over 8 samples at typical, missed:
 
@@ -93,6 +93,24 @@ The buffers dominate. Two more attempts changed only the buffer latch, with the 
 | 4 | four times wider, 0.6/1.2 um | 5.27 | duty 50.2 % at typical, power 8.26 mW |
 
 The latch is not the main source. The buffer delay is about 110 ps through three stages of small devices, so a few percent of delay mismatch in the self-biased stage, the predriver or the driver is several picoseconds. The next buffer must take fewer stages or larger devices, weighed against the power row. The best figure so far is the committed design's 3.82 degrees.
+
+A fifth attempt split the buffer's own spread by device group, in the buffer bench at typical over 12 seeds of the kit's mismatch library with two buffers each (rising delay from the differential input crossing to VDD/2 at `out`). The rise-delay sigma is 1.91 ps for the committed buffer, and 1.15 ps with the input pair matched, 1.46 ps with the latch matched, 1.29 ps with the predrivers matched and 1.70 ps with the driver matched. The input pair is the largest share. The kit draws about 2 nm of length mismatch a device whatever its width, about 1.5 % at L = 0.13 um, so wider devices alone cannot remove that part.
+
+## duty_cycle
+
+Every output must hold 50 +- 1.5 % at its VDD/2 crossing at every corner. The first circuit gave 47.2 % at typical and the fast corners and 55.3 % at slow_cold in the macro. Each of the three stages of the buffer adds a rise and fall skew whose sign depends on its P/N ratio and the corner, and the macro moves the duty in opposite directions at typical and slow_cold against the trapezoid buffer bench. The attempts are numbered as in `doc/buffer.md`, where each has its full row.
+
+| Attempts | Change | Run | Figure |
+|---|---|---|---|
+| 0 to 26 | sizing of the three stages, latch and dummy, and a duty loop from `out` | buffer bench, macro for 24 to 26 | 48.6 to 67.6 % in the bench, loop variants centred at 49.5 to 51 % but oscillated on a stopped ring |
+| 27 to 29 | two stages | buffer bench | 37.0 to 49.3 %, no full swing at 4 GHz at ss |
+| 30 | four stages | buffer bench | 30.7 to 72.1 % |
+| 31 to 37 | three stages with a 20 kohm self-bias and new predriver and driver sizes | buffer bench, macro at T, SC, SH, FH | best in the bench 48.0 to 53.1 %, in the macro 47.4 to 50.7 % with the operating point lost at slow_cold |
+| 38, 39 | first-stage latch four and eight times wider | buffer bench | 46.0 to 55.3 %, swing lost at ss |
+| 40 to 45 | set-reset output stages from the two predrivers | buffer bench | 11 to 56 %, no edges at the slow 4 GHz cases |
+| 46 | a half-size inverter in every buffer from its complementary output, forming a latch between PHk and PHk+4 | macro at typical | 45.6 %, 8.60 mW, rejected |
+
+The row stays unmet. The best figure is the committed buffer's, 47.2 to 55.3 % in the macro on the schematic. A buffer that centres the duty needs a first stage that responds to inp minus inn with full swing at ss, or a duty loop with an active integrator whose authority is limited so that it cannot flip a stopped chain.
 
 ## Operating point lost at slow_cold
 
