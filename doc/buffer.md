@@ -106,6 +106,7 @@ Attempts 1, 2 and 11 to 13 show the limit of sizing alone. The first-stage outpu
 | 43 | 42 with a split driver, PMOS from the set node and NMOS through an inverter from the reset node | T, SC4 | 33.5 to 35.5 at T, no edges at SC4 | 5.7 / 90.8 at T | 0.79 / 0.73 | 4.9 | 3.4 | the driver NMOS lets go only after the keeper flips, about 85 ps of contention on every rising edge |
 | 44 | from 26, a set node pulled up by a PMOS on bn and down by NMOS on cp and bn in series, driver PMOS on the set node, driver NMOS on cn | T, SH, SC, FH, FC, SH4, SC4, V | 11.0 to 44.1, no edges at SC, SH4, SC4 | -0.4 / 54.3 at SH | 0.45 / 0.40 | 3.6 to 4.7 | 24.9 | no park gating needed, but the rise path is 31 ps longer at T, and at ss the stack gated by the partial-swing bn cannot pull the set node down |
 | 45 | 44 with the inn-side predriver at 1.2/2.3, 1.0/2.5 or 0.8/2.7 u to delay the fall, set gate 2/2.5 or 3/3 u | T, SC4, and SH, SC, FH, FC, SH4, V for 1.0/2.5 u | 37.9 to 55.8 at T, 46.8 to 51.3 at FH and FC, no edges at SH, SC, SH4, SC4, V | 21.2 / 80.5 at T | 0.40 to 0.43 | 3.8 to 4.7 | 13.9 | knife edge, 0.2 u of predriver PMOS moves the T duty by 11 % |
+| 46 | from 26, a 2/1.5 u inverter in every buffer driven from the complementary output, so PHk and PHk+4 form a latch | macro T | 45.6 in the macro | | 8.60 mW | | | rejected: the selected output is coupled to an unselected one with faster edges, and the duty falls |
 
 Attempts 0 to 19 and 22 to 26 leave each coupling node biased by its own inverter, which is a single-pole loop and cannot oscillate. Attempts 3 to 21 close the bias around three inversions, which corrects the duty but makes every buffer an oscillator once the ring stops, for example in the first nanoseconds after EN. The buffer_stability row now holds that case. We went back to the local bias (attempts 23 and 26) and keep the duty at the slow corners as an open item.
 
