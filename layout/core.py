@@ -21,6 +21,7 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 LABEL = 25
 GRID = 0.005
+PI = 3.141592653589793
 
 WIDTH = {1: 0.3, 2: 0.3, 3: 0.3, 4: 0.3, 5: 0.3}
 PAD = 0.38  # via landing, square, meets the 0.144 um2 minimum area of Metal2 to Metal5
@@ -58,6 +59,53 @@ def stack(cell, x, y, low, high):
 
 def label(cell, level, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[level][0], texttype=LABEL))
+
+
+def landing(cell, x, y, plate_y):
+    """Metal3 at (x, y) up to TopMetal1, which runs to a MIM top plate whose edge is at plate_y."""
+    stack(cell, x, y, 3, 5)
+    box(cell, METAL[5], x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    box(cell, TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    box(cell, TOPMETAL1, x - 0.82, min(y, plate_y) - 0.82, x + 0.82, max(y, plate_y) + 0.82)
+
+
+class Frame:
+    """Where a cell sits in the core: its own (u, v) map to the core's (x, y), mirrored in x and flipped in y as asked."""
+
+    def __init__(self, x0, y0, width, height, mirror=False, flip=False):
+        self.x0, self.y0, self.width, self.height = x0, y0, width, height
+        self.mirror, self.flip = mirror, flip
+
+    def x(self, u):
+        return self.x0 + (self.width - u if self.mirror else u)
+
+    def y(self, v):
+        return self.y0 + (self.height - v if self.flip else v)
+
+    def inner(self, u0, v0, width, height, mirror=False, flip=False):
+        """A frame at (u0, v0) of this one, mirrored and flipped relative to it."""
+        xs = sorted((self.x(u0), self.x(u0 + width)))
+        ys = sorted((self.y(v0), self.y(v0 + height)))
+        return Frame(xs[0], ys[0], width, height, mirror != self.mirror, flip != self.flip)
+
+    def place(self, top, cell):
+        origin = (self.x0 + (self.width if self.mirror else 0), self.y0 + (self.height if self.flip else 0))
+        top.add(gdstk.Reference(cell, origin, rotation=PI if self.mirror else 0, x_reflection=self.mirror != self.flip))
+
+    def hwire(self, cell, level, u0, u1, v, width=None):
+        hwire(cell, level, self.x(u0), self.x(u1), self.y(v), width)
+
+    def vwire(self, cell, level, u, v0, v1, width=None):
+        vwire(cell, level, self.x(u), self.y(v0), self.y(v1), width)
+
+    def stack(self, cell, u, v, low, high):
+        stack(cell, self.x(u), self.y(v), low, high)
+
+    def landing(self, cell, u, v, plate_v):
+        landing(cell, self.x(u), self.y(v), self.y(plate_v))
+
+    def label(self, cell, level, text, u, v):
+        label(cell, level, text, self.x(u), self.y(v))
 
 
 # DEVICE SIZES FROM THE SCHEMATIC
@@ -176,37 +224,24 @@ def mirror(cell, width, name):
     """The cell with its right half drawn as the mirror image of its left half."""
     whole = gdstk.Cell(name)
     whole.add(gdstk.Reference(cell))
-    whole.add(gdstk.Reference(cell, (width, 0), x_reflection=True, rotation=3.141592653589793))
+    whole.add(gdstk.Reference(cell, (width, 0), x_reflection=True, rotation=PI))
     return whole
 
 
 # DELAY CELL
-# Left half carries outp, right half outn, mirrored about x = CELL_WIDTH / 2.
+# Left half carries outp, right half outn, mirrored about x = CELL_WIDTH / 2. The rails lie along the
+# lower edge, and every input and output column leaves at the upper edge.
 CELL_WIDTH, CELL_HEIGHT = 12.0, 13.8
 RAIL_VSS, RAIL_VRN, RAIL_VR = 0.5, 1.35, 9.55
 NMOS_Y, PMOS1_TOP, PMOS2_Y = 2.3, 8.6, 10.5
 NWELL_Y0, NWELL_Y1 = 5.8, 13.4
-COLUMN = {"in": 1.0, "skew": 2.2, "cross": 3.3, "out": 4.2}
+COLUMN = {"in": 0.8, "skew": 2.4, "cross": 2.9, "out": 4.2}
 TAB_X = 5.65
-TIE_Y = {"park": 2.9, "vss": 3.7, "vdd": 6.2, "parkb": 6.9}  # Metal4 lines along the ring row
+TIE_Y = {"a": 2.9, "b": 3.7, "c": 6.2, "d": 6.9}  # Metal4 lines along each ring row
 DRAIN_Y = {"nmos": 2.8, "pmos1": 8.1, "pmos2": 11.5}
-CROSS_Y = {"outp": 5.0, "outn": 5.6}
-
-
-def rails(cell, width):
-    box(cell, ACTIV, 0.4, RAIL_VSS - 0.2, width - 0.4, RAIL_VSS + 0.2)
-    box(cell, PSD, 0.35, RAIL_VSS - 0.25, width - 0.35, RAIL_VSS + 0.25)
-    hwire(cell, 1, 0, width, RAIL_VSS, 0.7)
-    hwire(cell, 1, 0, width, RAIL_VRN, 0.5)
-    box(cell, ACTIV, 0.4, RAIL_VR - 0.2, width - 0.4, RAIL_VR + 0.2)
-    hwire(cell, 1, 0, width, RAIL_VR, 0.7)
-    for index in range(1, int(width / 0.5) - 1):
-        x = 0.25 + 0.5 * index
-        for y in (RAIL_VSS, RAIL_VR):
-            box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box(cell, NWELL, 0, NWELL_Y0, width, NWELL_Y1)
-
-
+CROSS_Y = {"outp": 4.3, "outn": 5.6}
+VR_TAPS = (3.2, 6.0, 8.8)
+VRN_TAPS = (0.75, 1.5, 2.25, 3.0, 5.25, 6.0, 6.75, 9.0, 9.75, 10.5, 11.25)  # clear of the output columns
 
 
 def delay_half(kit, dummy):
@@ -235,8 +270,8 @@ def delay_half(kit, dummy):
             placed.tied(RAIL_VR)
         park_n.tied(RAIL_VRN, reach=[TAB_X])
         park_p.tied(RAIL_VR, reach=[TAB_X])
-        vwire(cell, 1, TAB_X, TIE_Y["park"], max(TIE_Y["vss"], park_n.gate_y))
-        vwire(cell, 1, TAB_X, TIE_Y["vdd"], max(TIE_Y["parkb"], park_p.gate_y))
+        vwire(cell, 1, TAB_X, TIE_Y["a"], max(TIE_Y["b"], park_n.gate_y))
+        vwire(cell, 1, TAB_X, TIE_Y["c"], max(TIE_Y["d"], park_p.gate_y))
         return cell
 
     # NMOS ROW
@@ -245,20 +280,20 @@ def delay_half(kit, dummy):
         placed.drain_bar(DRAIN_Y["nmos"], reach=[COLUMN["out"]])
     input_n.gate_bar()
     stack(cell, COLUMN["in"], input_n.gate_y, 1, 3)
-    cross_n.gate_bar()
+    cross_n.gate_bar(reach=[COLUMN["cross"]])
     stack(cell, COLUMN["cross"], cross_n.gate_y, 1, 3)
     park_n.gate_bar(reach=[TAB_X])
-    vwire(cell, 1, TAB_X, TIE_Y["park"], max(TIE_Y["vss"], park_n.gate_y))
+    vwire(cell, 1, TAB_X, TIE_Y["a"], max(TIE_Y["b"], park_n.gate_y))
     stack(cell, COLUMN["out"], DRAIN_Y["nmos"], 2, 3)
 
     # PMOS ROWS
     for placed in (cross_p, park_p):
         placed.source_ends(RAIL_VR)
         placed.drain_bar(DRAIN_Y["pmos1"], reach=[COLUMN["out"]])
-    cross_p.gate_bar()
+    cross_p.gate_bar(reach=[COLUMN["cross"]])
     stack(cell, COLUMN["cross"], cross_p.gate_y, 1, 3)
     park_p.gate_bar(reach=[TAB_X])
-    vwire(cell, 1, TAB_X, TIE_Y["vdd"], max(TIE_Y["parkb"], park_p.gate_y))
+    vwire(cell, 1, TAB_X, TIE_Y["c"], max(TIE_Y["d"], park_p.gate_y))
     stack(cell, COLUMN["out"], DRAIN_Y["pmos1"], 2, 3)
     pull_up.source_ends(RAIL_VR)
     pull_up.drain_bar(DRAIN_Y["pmos2"], reach=[COLUMN["out"]])
@@ -267,7 +302,8 @@ def delay_half(kit, dummy):
     stack(cell, COLUMN["out"], DRAIN_Y["pmos2"], 2, 3)
 
     # COLUMNS
-    vwire(cell, 3, COLUMN["out"], DRAIN_Y["nmos"], CELL_HEIGHT)
+    # The output also runs down across the rails to the buffers below the cell.
+    vwire(cell, 3, COLUMN["out"], 0, CELL_HEIGHT)
     vwire(cell, 3, COLUMN["in"], input_n.gate_y, CELL_HEIGHT)
     vwire(cell, 3, COLUMN["skew"], pull_up.gate_y, CELL_HEIGHT)
     vwire(cell, 3, COLUMN["cross"], cross_n.gate_y, cross_p.gate_y)
@@ -276,346 +312,403 @@ def delay_half(kit, dummy):
 
 def delay_cell(kit, dummy=False):
     cell = mirror(delay_half(kit, dummy), CELL_WIDTH, "delay_dummy" if dummy else "delay_cell")
+    width = CELL_WIDTH
+
+    # RAILS AND STRAPS
+    box(cell, ACTIV, 0.4, RAIL_VSS - 0.2, width - 0.4, RAIL_VSS + 0.2)
+    box(cell, PSD, 0.35, RAIL_VSS - 0.25, width - 0.35, RAIL_VSS + 0.25)
+    box(cell, METAL[1], 0, RAIL_VSS - 0.35, width, RAIL_VSS + 0.35)
+    box(cell, ACTIV, 0.4, RAIL_VR - 0.2, width - 0.4, RAIL_VR + 0.2)
+    box(cell, METAL[1], 0, RAIL_VR - 0.35, width, RAIL_VR + 0.35)
+    for index in range(1, int(width / 0.5) - 1):
+        x = 0.25 + 0.5 * index
+        for y in (RAIL_VSS, RAIL_VR):
+            box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, NWELL, 0, NWELL_Y0, width, NWELL_Y1)
+    for level in (1, 2, 4):
+        box(cell, METAL[level], 0, RAIL_VRN - 0.25, width, RAIL_VRN + 0.25)
+    for x in VRN_TAPS:
+        stack(cell, x, RAIL_VRN, 1, 4)
+    box(cell, METAL[5], 0, RAIL_VR - 0.6, width, RAIL_VR + 0.6)
+    for x in VR_TAPS:
+        stack(cell, x, RAIL_VR, 1, 5)
     if dummy:
         return cell
 
     # CROSS-COUPLING
     # Both outputs cross the centre line on Metal2, at two heights, with equal lengths.
-    for out_x, cross_x, y in ((COLUMN["out"], CELL_WIDTH - COLUMN["cross"], CROSS_Y["outp"]),
-                              (CELL_WIDTH - COLUMN["out"], COLUMN["cross"], CROSS_Y["outn"])):
+    for out_x, cross_x, y in ((COLUMN["out"], width - COLUMN["cross"], CROSS_Y["outp"]),
+                              (width - COLUMN["out"], COLUMN["cross"], CROSS_Y["outn"])):
         hwire(cell, 2, out_x, cross_x, y)
         stack(cell, out_x, y, 2, 3)
         stack(cell, cross_x, y, 2, 3)
     return cell
 
 
-# RING ROW AND BUS
-# Row: dummy, stages 0 to 3, dummy. Every node has one Metal4 track over the whole bus, and every
-# column that taps the bus crosses all of it, so each node carries the same wire.
-STAGE_X = [CELL_WIDTH * (k + 1) for k in range(4)]
-ROW_WIDTH = CELL_WIDTH * 6
-STAGES = [("n3", "p3", "p2", "n2"), ("p0", "n0", "p3", "n3"), ("p1", "n1", "n0", "p0"), ("p2", "n2", "n1", "p1")]
-NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
-BUS_Y0, BUS_PITCH = CELL_HEIGHT + 0.6, 0.8
-BUS_TOP = BUS_Y0 + 2 * len(NODES) * BUS_PITCH
-BUS_X0, BUS_X1 = STAGE_X[0], STAGE_X[-1] + CELL_WIDTH
-SHIELD_STRAP_X, VDD_STRAP_X = STAGE_X[0] - 0.8, STAGE_X[-1] + CELL_WIDTH + 0.8
-
-
-def track_y(node):
-    return BUS_Y0 + (2 * NODES.index(node) + 1) * BUS_PITCH
-
-
-def ring_row(top, kit, library):
-    stage, dummy = delay_cell(kit), delay_cell(kit, dummy=True)
-    library.add(stage, dummy, *stage.dependencies(False))
-    library.add(*[cell for cell in dummy.dependencies(False) if cell not in library.cells])
-    for x in (0, ROW_WIDTH - CELL_WIDTH):
-        top.add(gdstk.Reference(dummy, (x, 0)))
-    for x in STAGE_X:
-        top.add(gdstk.Reference(stage, (x, 0)))
-    rails(top, ROW_WIDTH)
-    label(top, 1, "vss", 0.5, RAIL_VSS)
-    label(top, 1, "vrn", 0.5, RAIL_VRN)
-    label(top, 1, "vr", 0.5, RAIL_VR)
-
-    # PARK GATES
-    # Only P0's NMOS and N0's PMOS are driven; every other park gate is held off.
-    for line, y in TIE_Y.items():
-        hwire(top, 4, 0, ROW_WIDTH, y)
-        if line in ("park", "parkb"):
-            label(top, 4, line, 0.5, y)
-    for k, x in enumerate(STAGE_X):
-        ties = {(TAB_X, "nmos"): "park" if k == 0 else "vss", (TAB_X, "pmos"): "vdd",
-                (CELL_WIDTH - TAB_X, "nmos"): "vss", (CELL_WIDTH - TAB_X, "pmos"): "parkb" if k == 0 else "vdd"}
-        for (tab, _), line in ties.items():
-            stack(top, x + tab, TIE_Y[line], 1, 4)
-
-    # BUS
-    for index in range(2 * len(NODES) + 1):
-        y = BUS_Y0 + index * BUS_PITCH
-        if index % 2:
-            hwire(top, 4, BUS_X0, BUS_X1, y)
-        else:
-            hwire(top, 4, SHIELD_STRAP_X, BUS_X1, y)
-            box(top, VIA[3], SHIELD_STRAP_X - 0.095, y - 0.095, SHIELD_STRAP_X + 0.095, y + 0.095)
-    vwire(top, 3, SHIELD_STRAP_X, RAIL_VSS, BUS_TOP)
-    stack(top, SHIELD_STRAP_X, RAIL_VSS, 1, 3)
-    stack(top, SHIELD_STRAP_X, TIE_Y["vss"], 3, 4)
-
-    # STAGE COLUMNS
-    for k, x in enumerate(STAGE_X):
-        inp, inn, skp, skn = STAGES[k]
-        for offset, node in ((COLUMN["out"], f"p{k}"), (CELL_WIDTH - COLUMN["out"], f"n{k}"),
-                             (COLUMN["in"], inp), (CELL_WIDTH - COLUMN["in"], inn),
-                             (COLUMN["skew"], skp), (CELL_WIDTH - COLUMN["skew"], skn)):
-            vwire(top, 3, x + offset, CELL_HEIGHT, BUS_TOP)
-            box(top, VIA[3], x + offset - 0.095, track_y(node) - 0.095, x + offset + 0.095, track_y(node) + 0.095)
-
-
-# SUPPLIES OF THE RING
-# VR and VRN carry the whole ring current along the row, so each is strapped above its Metal1 rail.
-CAP_X, CAP_Y = 23.5, -27.0  # VR decoupling capacitor, lower left of its MIM
-VR_FEED_X = -2.0
-
-
-def ring_supplies(top, kit):
-    for x in [0.75 + 0.75 * index for index in range(int(ROW_WIDTH / 0.75) - 1)]:
-        if abs(x - SHIELD_STRAP_X) > 0.8:
-            stack(top, x, RAIL_VRN, 1, 4)
-    for level in (2, 4):  # Metal3 is left open for the shield strap
-        hwire(top, level, 0.5, ROW_WIDTH - 0.5, RAIL_VRN, 0.5)
-    hwire(top, 5, VR_FEED_X, ROW_WIDTH - 0.5, RAIL_VR, 1.2)
-    for cell_x in range(0, int(ROW_WIDTH), int(CELL_WIDTH)):
-        for x in (3.2, CELL_WIDTH / 2, CELL_WIDTH - 3.2):
-            stack(top, cell_x + x, RAIL_VR, 1, 5)
-
-    # DECOUPLING CAPACITOR
-    size = sizes("ring")["xcvr"]
-    cap = kit.device("cmim", w=size["w"], l=size["l"])
-    top.add(gdstk.Reference(cap.name, (CAP_X, CAP_Y)))
-    width = float(size["w"].rstrip("u"))
-    box(top, METAL[5], CAP_X - 0.6, CAP_Y + width, CAP_X + width + 0.6, RAIL_VSS + 0.4)
-    for x in [CAP_X + 0.5 + index for index in range(int(width))]:
-        stack(top, x, RAIL_VSS, 1, 5)
-    # The top plate reaches the VR strap past the row's left end.
-    box(top, TOPMETAL1, VR_FEED_X - 0.9, CAP_Y + 1.0, CAP_X + 2.0, CAP_Y + 3.0)
-    box(top, TOPMETAL1, VR_FEED_X - 0.9, CAP_Y + 1.0, VR_FEED_X + 0.9, RAIL_VR + 0.9)
-    box(top, METAL[5], VR_FEED_X - 0.6, RAIL_VR - 0.6, VR_FEED_X + 0.6, RAIL_VR + 0.6)
-    box(top, TOPVIA1, VR_FEED_X - 0.21, RAIL_VR - 0.21, VR_FEED_X + 0.21, RAIL_VR + 0.21)
-
-
 # BUFFER
-# The P side (gp, bp, cp, dum) fills the lower half and the N side (gn, bn, cn, out) the upper half,
-# mirrored about y = HALF. NMOS sit at the outer edges and PMOS about the centre line, on vddi.
-BUFFER_WIDTH, HALF = 6.0, 16.2
-BUFFER_Y = BUS_TOP + 2.2
-BUFFER_X = [BUS_X0 + BUFFER_WIDTH * k for k in range(8)]
-BUFFERS = [("p0", "n0"), ("n1", "p1"), ("p2", "n2"), ("n3", "p3"), ("n0", "p0"), ("p1", "n1"), ("n2", "p2"), ("p3", "n3")]
-BUF_RAIL = {"vss": 4.6, "vdd": 11.4, "vddi": HALF}
-LANE = {"g": 1.0, "c": 1.7, "cross": 2.4, "latch": 3.0, "out": 3.6, "b": 4.4, "enb": 5.2, "inp": 0.3, "inn": 4.8}
-BUS_LANE = {"inp": 0.3, "inn": 5.7}  # Metal3 down to the bus, clear of the stage columns
-CAP_MIM_Y, CAP_PAD_Y = 9.6, 8.3  # input capacitor of the lower half, and the landing of its top plate
-ENB_Y = -0.5
+# Two halves side by side, the P side (gp, bp, cp, dum) on the left and the N side (gn, bn, cn, out)
+# mirrored on the right. The input capacitors sit at the lower edge, which faces the ring, and the
+# output, the enable and a VSS line for the dummy load leave at the upper edge.
+BUFFER_WIDTH, BUFFER_HEIGHT, HALF_WIDTH = 12.0, 19.0, 6.0
+BUF_RAIL = {"vss": 4.6, "vdd": 11.4, "vddi": 16.2, "tie": 17.2}
+LANE = {"g": 1.0, "c": 1.7, "latch": 3.0, "out": 3.6, "b": 4.4, "enb": 5.2}
+CAP_Y = 0.6  # input capacitor, lower edge of its MIM
+PLATE_Y = CAP_Y + 0.31  # lower edge of its top plate
+DUM_CAP = (2.9, 13.0)
+LATCH_Y = {"p": 8.8, "n": 9.4}  # bp to the N side's latch gates, bn to the P side's
+ENB_Y, OUT_TOP = 18.0, 18.8
 NA_TOP, NA_DRAIN = 3.9, 3.8
 
 
-def buffer_half(kit, side, dummy=False):
-    """One side of the buffer, drawn as the lower half."""
+def buffer(kit):
+    """The buffer cell and a dummy half for the row ends."""
     spec = sizes("buffer")
-    cell = gdstk.Cell(f"buffer_{'dummy_' if dummy else ''}{side}")
-    driver = "3d" if side == "p" else "3"
 
-    def mos(name, x, y, flip=False, drain_even=False, gate_gap=0.4, **override):
-        params = {**spec[name], **override}
-        kind = "nmos" if "nmos" in params["model"] else "pmos"
-        device = kit.device(kind, w=params["w"], l=params["l"], ng=params.get("ng", "1"))
-        if flip:
-            y -= device.top - device.bottom
-        return Placed(cell, device, x, y, flip, drain_even, gate_gap)
+    def half(side, dummy=False):
+        cell = gdstk.Cell("buffer_dummy_half" if dummy else f"buffer_{side}")
+        driver = "3d" if side == "p" else "3"
 
-    head = spec["xmhead"]
-    rows = {
-        "na": [mos(f"xm1{side}n", 0.5, NA_TOP, flip=True),
-               mos(f"xml{side}n", 1.9, NA_TOP, flip=True, drain_even=True, gate_gap=0.6),
-               mos(f"xmpark{side}", 3.3, NA_TOP, flip=True, drain_even=True)],
-        "nb": [mos(f"xm2{side}n", 0.5, 5.2), mos(f"xm{driver}n", 2.0, 5.2)],
-        "pa": [mos(f"xm2{side}p", 0.5, 10.6, flip=True), mos(f"xm{driver}p", 2.0, 10.6, flip=True)],
-        # Each half draws half of the enable header, so both halves load vddi alike.
-        "pb": [mos(f"xm1{side}p", 0.5, 15.6, flip=True), mos(f"xml{side}p", 2.0, 15.6, flip=True),
-               mos("xmhead", 3.9, 15.6, flip=True, w=f"{float(head['w'].rstrip('u')) / 2:g}u")],
-    }
-    resistor = kit.device("rhigh", w=spec[f"xrb{side}"]["w"], l=spec[f"xrb{side}"]["l"])
-    cell.add(gdstk.Reference(resistor.name, (5.01, 0.5), rotation=3.141592653589793 / 2))
-    ends = (1.23, 5.29)
+        def mos(name, x, y, flip=False, drain_even=False, gate_gap=0.4, **override):
+            params = {**spec[name], **override}
+            kind = "nmos" if "nmos" in params["model"] else "pmos"
+            device = kit.device(kind, w=params["w"], l=params["l"], ng=params.get("ng", "1"))
+            if flip:
+                y -= device.top - device.bottom
+            return Placed(cell, device, x, y, flip, drain_even, gate_gap)
 
-    # RAILS
-    box(cell, ACTIV, 0.3, BUF_RAIL["vss"] - 0.2, BUFFER_WIDTH - 0.3, BUF_RAIL["vss"] + 0.2)
-    box(cell, PSD, 0.27, BUF_RAIL["vss"] - 0.23, BUFFER_WIDTH - 0.27, BUF_RAIL["vss"] + 0.23)
-    box(cell, ACTIV, 0.3, BUF_RAIL["vdd"] - 0.2, BUFFER_WIDTH - 0.3, BUF_RAIL["vdd"] + 0.2)
-    for x in [0.45 + 0.5 * index for index in range(11)]:
-        for y in (BUF_RAIL["vss"], BUF_RAIL["vdd"]):
-            box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    hwire(cell, 1, 0, BUFFER_WIDTH, BUF_RAIL["vss"], 0.7)
-    hwire(cell, 1, 0, BUFFER_WIDTH, BUF_RAIL["vdd"], 0.7)
-    hwire(cell, 1, 0.45, BUFFER_WIDTH - 0.45, BUF_RAIL["vddi"], 0.6)
-    box(cell, NWELL, 0, 7.6, BUFFER_WIDTH, HALF)
+        head = spec["xmhead"]
+        rows = {
+            "na": [mos(f"xm1{side}n", 0.5, NA_TOP, flip=True),
+                   mos(f"xml{side}n", 1.9, NA_TOP, flip=True, drain_even=True, gate_gap=0.6),
+                   mos(f"xmpark{side}", 3.3, NA_TOP, flip=True, drain_even=True)],
+            "nb": [mos(f"xm2{side}n", 0.5, 5.2), mos(f"xm{driver}n", 2.0, 5.2)],
+            "pa": [mos(f"xm2{side}p", 0.5, 10.6, flip=True), mos(f"xm{driver}p", 2.0, 10.6, flip=True)],
+            # Each half draws half of the enable header, so both halves load vddi alike.
+            "pb": [mos(f"xm1{side}p", 0.5, 15.6, flip=True), mos(f"xml{side}p", 2.0, 15.6, flip=True),
+                   mos("xmhead", 3.9, 15.6, flip=True, w=f"{float(head['w'].rstrip('u')) / 2:g}u")],
+        }
+        resistor = kit.device("rhigh", w=spec[f"xrb{side}"]["w"], l=spec[f"xrb{side}"]["l"])
+        cell.add(gdstk.Reference(resistor.name, (5.01, 0.5), rotation=PI / 2))
+        ends = (1.23, 5.29)
 
-    if dummy:
+        # RAILS
+        box(cell, ACTIV, 0.3, BUF_RAIL["vss"] - 0.2, HALF_WIDTH - 0.3, BUF_RAIL["vss"] + 0.2)
+        box(cell, PSD, 0.27, BUF_RAIL["vss"] - 0.23, HALF_WIDTH - 0.27, BUF_RAIL["vss"] + 0.23)
+        box(cell, ACTIV, 0.3, BUF_RAIL["vdd"] - 0.2, HALF_WIDTH - 0.3, BUF_RAIL["vdd"] + 0.2)
+        for x in [0.45 + 0.5 * index for index in range(11)]:
+            for y in (BUF_RAIL["vss"], BUF_RAIL["vdd"]):
+                box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        for rail in ("vss", "vdd"):
+            box(cell, METAL[1], 0, BUF_RAIL[rail] - 0.35, HALF_WIDTH, BUF_RAIL[rail] + 0.35)
+        box(cell, METAL[1], 0.45, BUF_RAIL["vddi"] - 0.3, HALF_WIDTH, BUF_RAIL["vddi"] + 0.3)
+        box(cell, METAL[1], 0, BUF_RAIL["tie"] - 0.3, HALF_WIDTH, BUF_RAIL["tie"] + 0.3)
+        box(cell, METAL[2], 0, ENB_Y - 0.2, HALF_WIDTH, ENB_Y + 0.2)
+        box(cell, NWELL, 0, 7.6, HALF_WIDTH, BUF_RAIL["vddi"])
+
+        if dummy:
+            for placed in rows["na"] + rows["nb"]:
+                placed.tied(BUF_RAIL["vss"])
+            for placed in rows["pa"]:
+                placed.tied(BUF_RAIL["vdd"])
+            for placed in rows["pb"]:
+                placed.tied(BUF_RAIL["vddi"])
+            for x in ends:
+                stack(cell, x, 0.75, 1, 2)
+            hwire(cell, 2, ends[0], ends[1], 0.75)
+            vwire(cell, 2, ends[0], 0.75, BUF_RAIL["vss"])
+            stack(cell, ends[0], BUF_RAIL["vss"], 1, 2)
+            vwire(cell, 2, HALF_WIDTH - 0.3, BUF_RAIL["vdd"], BUF_RAIL["vddi"])
+            for y in (BUF_RAIL["vdd"], BUF_RAIL["vddi"]):
+                stack(cell, HALF_WIDTH - 0.3, y, 1, 2)
+            return cell
+
+        m1n, mln, mpark = rows["na"]
+        m2n, m3n = rows["nb"]
+        m2p, m3p = rows["pa"]
+        m1p, mlp, header = rows["pb"]
         for placed in rows["na"] + rows["nb"]:
-            placed.tied(BUF_RAIL["vss"])
+            placed.source_ends(BUF_RAIL["vss"])
         for placed in rows["pa"]:
-            placed.tied(BUF_RAIL["vdd"])
+            placed.source_ends(BUF_RAIL["vdd"])
         for placed in rows["pb"]:
-            placed.tied(BUF_RAIL["vddi"])
-        for x in ends:
-            stack(cell, x, 0.75, 1, 2)
-        hwire(cell, 2, ends[0], ends[1], 0.75)
-        vwire(cell, 2, ends[0], 0.75, BUF_RAIL["vss"])
-        stack(cell, ends[0], BUF_RAIL["vss"], 1, 2)
-        vwire(cell, 2, BUFFER_WIDTH - 0.3, BUF_RAIL["vdd"], BUF_RAIL["vddi"])
-        for y in (BUF_RAIL["vdd"], BUF_RAIL["vddi"]):
-            stack(cell, BUFFER_WIDTH - 0.3, y, 1, 2)
+            placed.source_ends(BUF_RAIL["vddi"])
+
+        # INPUT CAPACITOR
+        cap = kit.device("cmim", w=spec[f"xcc{side}"]["w"], l=spec[f"xcc{side}"]["l"])
+        cell.add(gdstk.Reference(cap.name, (0.8, CAP_Y)))
+        stack(cell, LANE["g"], 0.75, 3, 5)
+
+        # INPUT INVERTER AND BIAS RESISTOR
+        hwire(cell, 1, ends[0], LANE["g"], 0.75)
+        stack(cell, LANE["g"], 0.75, 1, 3)
+        m1n.gate_bar(reach=[LANE["g"]])
+        stack(cell, LANE["g"], m1n.gate_y, 1, 3)
+        m1p.gate_bar(reach=[LANE["g"]])
+        stack(cell, LANE["g"], m1p.gate_y, 1, 3)
+        vwire(cell, 3, LANE["g"], 0.75, m1p.gate_y)
+        hwire(cell, 1, ends[1], LANE["b"], 0.75)
+        stack(cell, LANE["b"], 0.75, 1, 3)
+        for placed in (m1n, mln, mpark):
+            placed.drain_bar(NA_DRAIN, reach=[LANE["b"]])
+        stack(cell, LANE["b"], NA_DRAIN, 2, 3)
+        for placed in (m1p, mlp):
+            placed.drain_bar(15.45, reach=[LANE["b"]])
+        stack(cell, LANE["b"], 15.45, 2, 3)
+
+        # PREDRIVER
+        m2n.gate_bar()
+        m2p.gate_bar()
+        vwire(cell, 1, m2n.gates[0], m2n.gate_y, m2p.gate_y)
+        stack(cell, m2n.gates[0], 7.65, 1, 2)
+        hwire(cell, 2, m2n.gates[0], LANE["b"], 7.65)
+        stack(cell, LANE["b"], 7.65, 2, 3)
+        vwire(cell, 3, LANE["b"], 0.75, 15.45)
+        for placed in (m2n, m2p):
+            placed.drain_bar(5.6 if placed is m2n else 10.1, reach=[LANE["c"]])
+        for placed in (m3n, m3p):
+            placed.gate_bar(reach=[LANE["c"]])
+            stack(cell, LANE["c"], placed.gate_y, 1, 3)
+            placed.drain_bar(5.6 if placed is m3n else 10.1, reach=[LANE["out"]])
+        for y in (5.6, 10.1):
+            stack(cell, LANE["c"], y, 2, 3)
+            stack(cell, LANE["out"], y, 2, 3)
+        vwire(cell, 3, LANE["c"], 5.6, 10.1)
+        vwire(cell, 3, LANE["out"], 5.6, 10.1)
+
+        # LATCH GATES
+        mln.gate_bar(reach=[LANE["latch"]])
+        stack(cell, LANE["latch"], mln.gate_y, 1, 3)
+        mlp.gate_bar(reach=[LANE["latch"]])
+        stack(cell, LANE["latch"], mlp.gate_y, 1, 3)
+        vwire(cell, 3, LANE["latch"], mln.gate_y, mlp.gate_y)
+
+        # ENABLE
+        mpark.gate_bar(reach=[LANE["enb"]])
+        stack(cell, LANE["enb"], mpark.gate_y, 1, 3)
+        header.gate_bar(reach=[LANE["enb"]])
+        stack(cell, LANE["enb"], header.gate_y, 1, 3)
+        vwire(cell, 3, LANE["enb"], mpark.gate_y, ENB_Y)
+        stack(cell, LANE["enb"], ENB_Y, 2, 3)
+        for y in (14.6, BUF_RAIL["vdd"]):
+            stack(cell, header.drains[0], y, 1, 2)
+        vwire(cell, 2, header.drains[0], BUF_RAIL["vdd"], 14.6)
         return cell
 
-    m1n, mln, mpark = rows["na"]
-    m2n, m3n = rows["nb"]
-    m2p, m3p = rows["pa"]
-    m1p, mlp, header = rows["pb"]
-    for placed in rows["na"] + rows["nb"]:
-        placed.source_ends(BUF_RAIL["vss"])
-    for placed in rows["pa"]:
-        placed.source_ends(BUF_RAIL["vdd"])
-    for placed in rows["pb"]:
-        placed.source_ends(BUF_RAIL["vddi"])
-
-    # INPUT INVERTER AND BIAS RESISTOR
-    hwire(cell, 1, ends[0], LANE["g"], 0.75)
-    stack(cell, LANE["g"], 0.75, 1, 3)
-    m1n.gate_bar(reach=[LANE["g"]])
-    stack(cell, LANE["g"], m1n.gate_y, 1, 3)
-    m1p.gate_bar(reach=[LANE["g"]])
-    stack(cell, LANE["g"], m1p.gate_y, 1, 3)
-    vwire(cell, 3, LANE["g"], 0.75, m1p.gate_y)
-    hwire(cell, 1, ends[1], LANE["b"], 0.75)
-    stack(cell, LANE["b"], 0.75, 1, 3)
-    for placed in (m1n, mln, mpark):
-        placed.drain_bar(NA_DRAIN, reach=[LANE["b"]])
-    stack(cell, LANE["b"], NA_DRAIN, 2, 3)
-    for placed in (m1p, mlp):
-        placed.drain_bar(15.45, reach=[LANE["b"]])
-    stack(cell, LANE["b"], 15.45, 2, 3)
-
-    # PREDRIVER
-    m2n.gate_bar()
-    m2p.gate_bar()
-    vwire(cell, 1, m2n.gates[0], m2n.gate_y, m2p.gate_y)
-    stack(cell, m2n.gates[0], 7.65, 1, 2)
-    hwire(cell, 2, m2n.gates[0], LANE["b"], 7.65)
-    stack(cell, LANE["b"], 7.65, 2, 3)
-    vwire(cell, 3, LANE["b"], 0.75, 15.45)
-    for placed in (m2n, m2p):
-        placed.drain_bar(5.6 if placed is m2n else 10.1, reach=[LANE["c"]])
-    for placed in (m3n, m3p):
-        placed.gate_bar(reach=[LANE["c"]])
-        stack(cell, LANE["c"], placed.gate_y, 1, 3)
-        placed.drain_bar(5.6 if placed is m3n else 10.1, reach=[LANE["out"]])
-    for y in (5.6, 10.1):
-        stack(cell, LANE["c"], y, 2, 3)
-        stack(cell, LANE["out"], y, 2, 3)
-    vwire(cell, 3, LANE["c"], 5.6, 10.1)
-    vwire(cell, 3, LANE["out"], 5.6, 10.1)
-
-    # LATCH GATES
-    mln.gate_bar(reach=[LANE["latch"]])
-    stack(cell, LANE["latch"], mln.gate_y, 1, 3)
-    mlp.gate_bar(reach=[LANE["latch"]])
-    stack(cell, LANE["latch"], mlp.gate_y, 1, 3)
-    vwire(cell, 3, LANE["latch"], mln.gate_y, mlp.gate_y)
-
-    # ENABLE
-    mpark.gate_bar(reach=[LANE["enb"]])
-    stack(cell, LANE["enb"], mpark.gate_y, 1, 3)
-    header.gate_bar(reach=[LANE["enb"]])
-    stack(cell, LANE["enb"], header.gate_y, 1, 3)
-    for y in (14.6, BUF_RAIL["vdd"]):
-        stack(cell, header.drains[0], y, 1, 2)
-    vwire(cell, 2, header.drains[0], BUF_RAIL["vdd"], 14.6)
-
-    # INPUT CAPACITOR
-    cap = kit.device("cmim", w=spec[f"xcc{side}"]["w"], l=spec[f"xcc{side}"]["l"])
-    cell.add(gdstk.Reference(cap.name, (0.8, CAP_MIM_Y)))
-    stack(cell, LANE["g"], m1p.gate_y, 3, 5)
-    return cell
-
-
-def top_plate_landing(cell, x, y, top):
-    """TopMetal1 from a MIM top plate down to a Metal5 landing at (x, y), with the via to Metal4."""
-    box(cell, METAL[5], x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-    box(cell, TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    box(cell, TOPMETAL1, x - 0.82, min(y, top) - 0.82, x + 0.82, max(y, top) + 0.82)
-    stack(cell, x, y, 4, 5)
-
-
-def buffer_cell(kit, dummy=False):
-    cell = gdstk.Cell("buffer_dummy" if dummy else "buffer")
-    lower, upper = buffer_half(kit, "p", dummy), buffer_half(kit, "n", dummy)
-    cell.add(gdstk.Reference(lower), gdstk.Reference(upper, (0, 2 * HALF), x_reflection=True))
-    if dummy:
-        return cell, (lower, upper)
-
-    def mirrored(y):
-        return 2 * HALF - y
+    p_half, n_half, dummy = half("p"), half("n"), half("p", dummy=True)
+    cell = gdstk.Cell("buffer")
+    cell.add(gdstk.Reference(p_half), gdstk.Reference(n_half, (BUFFER_WIDTH, 0), rotation=PI, x_reflection=True))
 
     # LATCH CROSSING
-    # bp reaches the upper latch gates on the out lane and bn the lower ones on the cross lane, equal lengths.
-    for lane, start, end in ((LANE["out"], 15.45, mirrored(14.9)), (LANE["cross"], mirrored(15.45), 14.9)):
-        stack(cell, lane, start, 2, 3)
-        vwire(cell, 3, lane, start, end)
-        stack(cell, lane, end, 2, 3)
-        hwire(cell, 2, lane, LANE["latch"], end)
+    # bp and bn cross the centre line on Metal2 with equal lengths.
+    for start, end, y in ((LANE["b"], BUFFER_WIDTH - LANE["latch"], LATCH_Y["p"]),
+                          (BUFFER_WIDTH - LANE["b"], LANE["latch"], LATCH_Y["n"])):
+        stack(cell, start, y, 2, 3)
+        stack(cell, end, y, 2, 3)
+        hwire(cell, 2, start, end, y)
 
-    # ENABLE AND OUTPUT LANES
-    vwire(cell, 3, LANE["enb"], ENB_Y, mirrored(3.3))
-    stack(cell, LANE["enb"], ENB_Y, 2, 3)
-    vwire(cell, 3, LANE["out"], mirrored(10.1), 2 * HALF + 1.0)
-
-    # INPUTS
-    # The inn lane is the longer one. Every ring node drives one inp and one inn, so all carry the same wire.
-    for lane, landing_x, landing_y, mim_edge in ((LANE["inp"], 1.93, CAP_PAD_Y, CAP_MIM_Y + 0.31),
-                                                 (LANE["inn"], 4.07, mirrored(CAP_PAD_Y), mirrored(CAP_MIM_Y + 0.31))):
-        vwire(cell, 4, lane, -1.4, landing_y)
-        hwire(cell, 4, lane, landing_x, landing_y)
-        top_plate_landing(cell, landing_x, landing_y, mim_edge)
+    # OUTPUT
+    vwire(cell, 3, BUFFER_WIDTH - LANE["out"], 10.1, OUT_TOP)
 
     # DUMMY LOAD CAPACITOR OF CP
-    size = sizes("buffer")["xcdum"]
+    size = spec["xcdum"]
     dummy_cap = kit.device("cmim", w=size["w"], l=size["l"])
-    cell.add(gdstk.Reference(dummy_cap.name, (3.0, 3.9)))
-    stack(cell, 2.45, BUF_RAIL["vss"], 1, 5)
-    vwire(cell, 3, LANE["out"], 2.7, 5.6)
-    stack(cell, LANE["out"], 2.7, 3, 4)
-    top_plate_landing(cell, LANE["out"], 2.7, 4.4)
-    return cell, (lower, upper)
+    cell.add(gdstk.Reference(dummy_cap.name, DUM_CAP))
+    landing(cell, LANE["out"], 10.1, DUM_CAP[1] + 0.65)
+    box(cell, METAL[5], LANE["latch"] - 0.2, DUM_CAP[1], LANE["latch"] + 0.2, BUF_RAIL["tie"])
+    stack(cell, LANE["latch"], BUF_RAIL["tie"], 1, 5)
+    return cell, dummy, (p_half, n_half)
 
 
-def buffer_row(top, kit, library):
-    cell, halves = buffer_cell(kit)
-    dummy, dummy_halves = buffer_cell(kit, dummy=True)
-    library.add(cell, dummy, *halves, *dummy_halves)
-    for x in (BUS_X0 - BUFFER_WIDTH, BUS_X1):
-        top.add(gdstk.Reference(dummy, (x, BUFFER_Y)))
-    for k, x in enumerate(BUFFER_X):
-        top.add(gdstk.Reference(cell, (x, BUFFER_Y)))
-        for lane, node in zip(("inp", "inn"), BUFFERS[k]):
-            column = x + BUS_LANE[lane]
-            vwire(top, 3, column, BUS_Y0, BUFFER_Y - 1.4)
-            stack(top, column, BUFFER_Y - 1.4, 3, 4)
-            hwire(top, 4, column, x + LANE[lane], BUFFER_Y - 1.4)
-            box(top, VIA[3], column - 0.095, track_y(node) - 0.095, column + 0.095, track_y(node) + 0.095)
-        out_x, out_top = x + LANE["out"], BUFFER_Y + 2 * HALF + 1.0
-        label(top, 3, f"ph{k}", out_x, out_top - 0.2)
-    hwire(top, 2, BUS_X0 - BUFFER_WIDTH + 0.5, BUS_X1 - 0.5, BUFFER_Y + ENB_Y)
-    label(top, 2, "enb", BUS_X0 - BUFFER_WIDTH + 0.6, BUFFER_Y + ENB_Y)
+# FLOORPLAN
+# Stages 0 and 1 form the upper row and stages 3 and 2 the lower one, each cell the mirror image of
+# its neighbours, with the columns of both rows facing a channel between them. The upper row is
+# shifted by SHIFT so that no column of one row lines up with a column of the other.
+XS, YB = 18.0, 23.2  # lower left corner of stage 3
+SHIFT = 0.8
+PITCH, MARGIN = 1.2, 0.6
+CHANNEL = 2 * MARGIN + 7 * PITCH
+YT = YB + CELL_HEIGHT + CHANNEL
+STAGE_FRAME = [
+    Frame(XS + SHIFT, YT, CELL_WIDTH, CELL_HEIGHT, flip=True),
+    Frame(XS + SHIFT + CELL_WIDTH, YT, CELL_WIDTH, CELL_HEIGHT, mirror=True, flip=True),
+    Frame(XS + CELL_WIDTH, YB, CELL_WIDTH, CELL_HEIGHT, mirror=True),
+    Frame(XS, YB, CELL_WIDTH, CELL_HEIGHT),
+]
+STAGES = [("n3", "p3", "p2", "n2"), ("p0", "n0", "p3", "n3"), ("p1", "n1", "n0", "p0"), ("p2", "n2", "n1", "p1")]
+TRACK = {"p2": 0, "n2": 1, "p1": 2, "n1": 3, "n0": 4, "n3": 5, "p3": 6, "p0": 7}  # from the lower row up
+ROWS = {"upper": (XS + SHIFT - CELL_WIDTH, YT, True), "lower": (XS - CELL_WIDTH, YB, False)}
+ROW_WIDTH = 4 * CELL_WIDTH
 
-    # BUFFER SUPPLIES
-    for y in (BUF_RAIL["vss"], 2 * HALF - BUF_RAIL["vss"]):
-        stack(top, SHIELD_STRAP_X, BUFFER_Y + y, 1, 3)
-    vwire(top, 3, SHIELD_STRAP_X, BUS_TOP, BUFFER_Y + 2 * HALF - BUF_RAIL["vss"])
-    for y in (BUF_RAIL["vdd"], 2 * HALF - BUF_RAIL["vdd"]):
-        stack(top, VDD_STRAP_X, BUFFER_Y + y, 1, 3)
-    vwire(top, 3, VDD_STRAP_X, TIE_Y["vdd"], BUFFER_Y + 2 * HALF - BUF_RAIL["vdd"])
-    box(top, VIA[3], VDD_STRAP_X - 0.095, TIE_Y["vdd"] - 0.095, VDD_STRAP_X + 0.095, TIE_Y["vdd"] + 0.095)
-    label(top, 1, "vdd", BUS_X0 - BUFFER_WIDTH + 0.3, BUFFER_Y + BUF_RAIL["vdd"])
+# Outside each stage, in its own frame (v below zero): the far-buffer tracks, the landings on the
+# input capacitors, and the buffers. Buffer k + 4 sits over its stage, buffer k beyond it.
+STRIP = {"p": 1.9, "n": 0.7}
+LAND, EDGE = 3.1, 3.7
+NEAR = {"p": 4.07, "n": CELL_WIDTH - 4.07}  # landings lie 0.82 um inside the top plate
+FAR = {"p": -7.93, "n": -3.13}
+NEAR_MIRROR = [True, False, True, False]  # so that p_k meets the half of its own input
+
+# Straps and pins outside the block
+VDD_X, ENB_X, VRN_X, VSS_X, PIN_X = -0.8, -2.2, 5.0, 61.6, 1.6
+VR_X, DECAP_X = 61.9, 63.5
+
+
+def ring_block(top, kit, library):
+    stage, dummy = delay_cell(kit), delay_cell(kit, dummy=True)
+    library.add(stage, dummy, *[cell for cell in {*stage.dependencies(False), *dummy.dependencies(False)}])
+    for frame in STAGE_FRAME:
+        frame.place(top, stage)
+    for x0, y0, flip in ROWS.values():
+        Frame(x0, y0, CELL_WIDTH, CELL_HEIGHT, flip=flip).place(top, dummy)
+        Frame(x0 + 3 * CELL_WIDTH, y0, CELL_WIDTH, CELL_HEIGHT, mirror=True, flip=flip).place(top, dummy)
+
+    # PARK GATES
+    # Every stage ties its park gates alike: P side NMOS to line a, P side PMOS to c, N side NMOS to b
+    # and N side PMOS to d. Lines a and d carry park and parkb under stage 0 and VSS and VDD elsewhere.
+    for frame in STAGE_FRAME:
+        for u, line in ((TAB_X, "a"), (TAB_X, "c"), (CELL_WIDTH - TAB_X, "b"), (CELL_WIDTH - TAB_X, "d")):
+            frame.stack(top, u, TIE_Y[line], 1, 4)
+    for name, (x0, y0, flip) in ROWS.items():
+        row = Frame(x0, y0, ROW_WIDTH, CELL_HEIGHT, flip=flip)
+        end, centre = x0 + ROW_WIDTH, x0 + ROW_WIDTH / 2
+        hwire(top, 4, x0, VSS_X, row.y(TIE_Y["b"]))
+        hwire(top, 4, VDD_X, end + 0.6, row.y(TIE_Y["c"]))
+        stack(top, VSS_X, row.y(TIE_Y["b"]), 3, 4)
+        stack(top, VDD_X, row.y(TIE_Y["c"]), 3, 4)
+        vwire(top, 4, end + 0.6, row.y(TIE_Y["c"]), row.y(TIE_Y["d"]))
+        if name == "upper":
+            hwire(top, 4, PIN_X, centre - 0.3, row.y(TIE_Y["a"]))
+            hwire(top, 4, PIN_X, centre - 0.3, row.y(TIE_Y["d"]))
+            label(top, 4, "park", PIN_X, row.y(TIE_Y["a"]))
+            label(top, 4, "parkb", PIN_X, row.y(TIE_Y["d"]))
+            hwire(top, 4, centre + 0.3, VSS_X, row.y(TIE_Y["a"]))
+            hwire(top, 4, centre + 0.3, end + 0.6, row.y(TIE_Y["d"]))
+        else:
+            hwire(top, 4, x0, VSS_X, row.y(TIE_Y["a"]))
+            hwire(top, 4, x0, end + 0.6, row.y(TIE_Y["d"]))
+        stack(top, VSS_X, row.y(TIE_Y["a"]), 3, 4)
+
+        # RING SUPPLIES
+        hwire(top, 1, end, VSS_X, row.y(RAIL_VSS), 0.7)
+        stack(top, VSS_X, row.y(RAIL_VSS), 1, 3)
+        hwire(top, 2, VRN_X, x0, row.y(RAIL_VRN), 0.5)
+        hwire(top, 5, end, VR_X, row.y(RAIL_VR), 1.2)
+        box(top, TOPVIA1, VR_X - 0.21, row.y(RAIL_VR) - 0.21, VR_X + 0.21, row.y(RAIL_VR) + 0.21)
+    lower, upper = (Frame(x0, y0, ROW_WIDTH, CELL_HEIGHT, flip=flip) for x0, y0, flip in (ROWS["lower"], ROWS["upper"]))
+    vwire(top, 2, VRN_X, lower.y(RAIL_VRN), upper.y(RAIL_VRN), 0.6)
+    label(top, 2, "vrn", VRN_X, (YB + YT + CELL_HEIGHT) / 2)
+    label(top, 5, "vr", VR_X - 1.0, lower.y(RAIL_VR))
+    channel(top)
+
+
+def channel(top):
+    """One Metal4 track a node, with Metal3 stubs from the columns. Short tracks run on past their
+    last column so that every node carries the same length of wire."""
+    bottom, tracks = YB + CELL_HEIGHT, {}
+    for k, frame in enumerate(STAGE_FRAME):
+        inp, inn, skp, skn = STAGES[k]
+        for u, node in ((COLUMN["out"], f"p{k}"), (CELL_WIDTH - COLUMN["out"], f"n{k}"),
+                        (COLUMN["in"], inp), (CELL_WIDTH - COLUMN["in"], inn),
+                        (COLUMN["skew"], skp), (CELL_WIDTH - COLUMN["skew"], skn)):
+            tracks.setdefault(node, []).append((frame.x(u), frame.y(CELL_HEIGHT)))
+    track_y = {node: bottom + MARGIN + PITCH * index for node, index in TRACK.items()}
+    length = {node: max(x for x, _ in ends) - min(x for x, _ in ends) + sum(abs(y - track_y[node]) for _, y in ends)
+              for node, ends in tracks.items()}
+    centre = XS + CELL_WIDTH + SHIFT / 2
+    for node, ends in tracks.items():
+        y = track_y[node]
+        for x, edge in ends:
+            vwire(top, 3, x, edge, y)
+            stack(top, x, y, 3, 4)
+        x0, x1 = min(x for x, _ in ends), max(x for x, _ in ends)
+        extra = max(length.values()) - length[node]
+        if x0 + x1 > 2 * centre:
+            x1 += extra
+        else:
+            x0 -= extra
+        hwire(top, 4, x0, x1, y)
+
+
+def buffers(top, kit, library):
+    cell, dummy, halves = buffer(kit)
+    library.add(cell, dummy, *halves)
+    rails = {name: [] for name in ("vdd", "vss", "tie", "enb")}
+    for k, frame in enumerate(STAGE_FRAME):
+        near = frame.inner(0, -EDGE - BUFFER_HEIGHT, BUFFER_WIDTH, BUFFER_HEIGHT, mirror=NEAR_MIRROR[k], flip=True)
+        far = frame.inner(-BUFFER_WIDTH, -EDGE - BUFFER_HEIGHT, BUFFER_WIDTH, BUFFER_HEIGHT,
+                          mirror=not NEAR_MIRROR[k], flip=True)
+        end = frame.inner(-BUFFER_WIDTH - HALF_WIDTH, -EDGE - BUFFER_HEIGHT, HALF_WIDTH, BUFFER_HEIGHT, mirror=True, flip=True)
+        near.place(top, cell)
+        far.place(top, cell)
+        end.place(top, dummy)
+        for index, placed in ((k + 4, near), (k, far)):
+            placed.label(top, 3, f"ph{index}", BUFFER_WIDTH - LANE["out"], OUT_TOP - 0.2)
+        if k in (0, 3):
+            x = min(end.x(0), end.x(HALF_WIDTH))
+            rails["vdd"].append((x, end.y(BUF_RAIL["vdd"])))
+            rails["enb"].append((x, end.y(ENB_Y)))
+        if k in (1, 2):
+            x = max(end.x(0), end.x(HALF_WIDTH))
+            rails["vss"].append((x, end.y(BUF_RAIL["vss"])))
+            rails["tie"].append((x, end.y(BUF_RAIL["tie"])))
+
+        # RING NODES TO THE INPUT CAPACITORS
+        # Each node runs straight out to the buffer over its stage and along a track to the one
+        # beyond. P's track is the outer one, so both nodes carry the same length.
+        for side, u in (("p", COLUMN["out"]), ("n", CELL_WIDTH - COLUMN["out"])):
+            frame.vwire(top, 3, u, 0, -LAND)
+            frame.landing(top, NEAR[side], -LAND, -EDGE - PLATE_Y)
+            frame.stack(top, u, -STRIP[side], 3, 4)
+            frame.hwire(top, 4, u, FAR[side], -STRIP[side])
+            frame.stack(top, FAR[side], -STRIP[side], 3, 4)
+            frame.vwire(top, 3, FAR[side], -STRIP[side], -LAND)
+            frame.landing(top, FAR[side], -LAND, -EDGE - PLATE_Y)
+
+    # BUFFER SUPPLIES AND ENABLE
+    for x, y in rails["vdd"]:
+        hwire(top, 1, VDD_X, x, y, 0.7)
+        stack(top, VDD_X, y, 1, 3)
+    for name in ("vss", "tie"):
+        for x, y in rails[name]:
+            hwire(top, 1, x, VSS_X, y, 0.7 if name == "vss" else 0.6)
+            stack(top, VSS_X, y, 1, 3)
+    for x, y in rails["enb"]:
+        hwire(top, 2, ENB_X, x, y, 0.4)
+        stack(top, ENB_X, y, 2, 4)
+    (_, low), (_, high) = sorted(rails["vdd"], key=lambda point: point[1])
+    vwire(top, 3, VDD_X, low, high, 1.0)
+    label(top, 3, "vdd", VDD_X, (low + high) / 2)
+    (_, low), (_, high) = sorted(rails["tie"], key=lambda point: point[1])
+    vwire(top, 3, VSS_X, low, high, 1.0)
+    label(top, 3, "vss", VSS_X, (low + high) / 2)
+    (_, low), (_, high) = sorted(rails["enb"], key=lambda point: point[1])
+    vwire(top, 4, ENB_X, low, high)
+    label(top, 4, "enb", ENB_X, (low + high) / 2)
+
+
+# VR DECOUPLING
+def decoupling(top, kit):
+    size = sizes("ring")["xcvr"]
+    cap = kit.device("cmim", w=size["w"], l=size["l"])
+    width = float(size["w"].rstrip("u"))
+    centre = YB + CELL_HEIGHT + CHANNEL / 2
+    y0 = centre - width / 2
+    top.add(gdstk.Reference(cap.name, (DECAP_X, y0)))
+
+    # The top plate reaches both VR straps on TopMetal1, the bottom plate the VSS strap on Metal5.
+    low, high = YB + RAIL_VR, YT + CELL_HEIGHT - RAIL_VR
+    box(top, TOPMETAL1, VR_X - 0.72, low - 0.82, DECAP_X + 1.2, high + 0.82)
+    for y in (centre - 3.0, centre, centre + 3.0):
+        box(top, METAL[5], VSS_X - 0.19, y - 0.5, DECAP_X, y + 0.5)
+        stack(top, VSS_X, y, 3, 5)
 
 
 def main():
     library = gdstk.Library("butro_core", unit=1e-6, precision=1e-9)
     kit = Kit()
     top = gdstk.Cell("core")
-    ring_row(top, kit, library)
-    ring_supplies(top, kit)
-    buffer_row(top, kit, library)
+    ring_block(top, kit, library)
+    buffers(top, kit, library)
+    decoupling(top, kit)
     kit.into(library)
     library.add(top)
     out = ROOT / "build/gds/core.gds"
