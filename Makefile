@@ -8,10 +8,8 @@ CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 macro:
 	signoff sim $(CONFIG) macro --corner typical --samples 0
 
-# The core's GDS, and the ring without its estimated wire loads for LVS
+# The core's GDS
 layout:
-	mkdir -p build/lvs
-	sed '/^cw[0-9]/d' circuit/ring.spice > build/lvs/ring.spice
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/core.py
 
 test: layout
@@ -31,6 +29,14 @@ buffer:
 # Start-up and settling from a long idle at every corner
 settle:
 	for corner in $(CORNERS); do signoff sim $(CONFIG) startup --corner $$corner --samples 0 || exit 1; done
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
+crossings: layout
+	for corner in $(CROSSINGS); do \
+		signoff sim signoff/crossings/core.toml core_alone --corner $$corner; \
+		for bench in buffer_quiet startup range; do \
+			signoff sim signoff/crossings/butro.toml $$bench --corner $$corner --samples 0; done; done
 
 clean:
 	rm -rf build

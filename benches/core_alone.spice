@@ -1,17 +1,15 @@
 BUTRO core alone, VR fed by a bench current, phases taken through the rotating mux select
-.include circuit/ring.spice
-.include circuit/core.spice
 .include benches/mux_load.spice
-.param sel_start=3n sel_window=1.25n
+.param sel_start=3n sel_window=1.6n
 .param supply={vdd}
-.param icore=2.5m
-
 vdd vdd 0 {vdd}
 
 * RING SUPPLY
-* The bank's current at the typical trimmed code, with about the bank's output resistance in parallel
-ivr vdd vr dc {icore}
-rvr vr vdd 5k
+* A PMOS mirror of ten stands in for the bank, about 2.5 mA at typical, so VR stays below VDD and
+* the source has the bank's kind of output resistance.
+iset gset 0 dc 250u
+xset gset gset vdd vdd sg13_lv_pmos w=11.5u l=0.18u ng=8
+xsource vr gset vdd vdd sg13_lv_pmos w=115u l=0.18u ng=80
 
 * FOOTER
 * about the on-resistance of the enable block's footer
@@ -35,9 +33,9 @@ option gear reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save xdut.p0 vdd vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-tran 1p 12.9n 0 2p
+tran 1p 15.7n 0 2p
 let ref = v(xdut.p0)
 wrdata core_alone.txt ref vdd vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-meas tran vr_mean avg v(vr) from=3n to=12.9n
+meas tran vr_mean avg v(vr) from=3n to=15.7n
 .endc
 .end

@@ -1,10 +1,8 @@
 BUTRO macro at its trimmed code, phases taken through the rotating mux select
-.include circuit/ring.spice
-.include circuit/core.spice
 .include circuit/butro.spice
 .include benches/mux_load.spice
 .include benches/trim_codes.spice
-.param sel_start=6n sel_window=1.25n
+.param sel_start=6n sel_window=1.6n
 .param supply={vdd}
 .include benches/harness.spice
 .include benches/phase_mux.spice
@@ -23,7 +21,7 @@ option gear reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save xdut.xcore.p0 vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 i(vdd)
-tran 1p 16n 0 2p
+tran 1p 18.7n 0 2p
 let ivdd = -i(vdd)
 let ref = v(xdut.xcore.p0)
 wrdata macro.txt ref vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ivdd

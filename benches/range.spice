@@ -1,6 +1,4 @@
 BUTRO untrimmed range, every trim bit low and then every bit high
-.include circuit/ring.spice
-.include circuit/core.spice
 .include circuit/butro.spice
 .include benches/mux_load.spice
 .param pvt_code=0 acq_code=0

@@ -1,6 +1,4 @@
 BUTRO start-up from a long idle with EN low
-.include circuit/ring.spice
-.include circuit/core.spice
 .include circuit/butro.spice
 .include benches/mux_load.spice
 .include benches/trim_codes.spice

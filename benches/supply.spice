@@ -1,6 +1,4 @@
 BUTRO supply pushing at the trimmed code, 1.2 V then 1.08 V and 1.32 V
-.include circuit/ring.spice
-.include circuit/core.spice
 .include circuit/butro.spice
 .include benches/mux_load.spice
 .include benches/trim_codes.spice

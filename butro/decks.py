@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["circuit/ring.spice", "circuit/core.spice", "circuit/butro.spice", "benches/mux_load.spice"]
+LEVELS = ["circuit/butro.spice", "benches/mux_load.spice"]
 
 
 class SimulationError(Exception):

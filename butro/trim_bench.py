@@ -57,7 +57,10 @@ def main():
     print(f"trim_acq = {result.acq}")
     if not result.ok:
         print(f"trim: search failed at PVT {result.pvt}, ACQ {result.acq}: {result.reason}", file=sys.stderr)
-        return 1
+        # A search that runs out of range still has a true error to report, which fails the row.
+        # Any other failure, a gap within tolerance among them, gives no figure at all.
+        if abs(result.error_pct) <= trim.TOLERANCE_PCT:
+            return 1
     print(f"freq_error_pct = {abs(result.error_pct):.6g}")
     return 0
 

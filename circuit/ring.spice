@@ -28,17 +28,6 @@ xpp6 p3 vdd vr vr sg13_lv_pmos w=1u l=0.13u
 xpn7 n3 vss vrn vss sg13_lv_nmos w=0.5u l=0.13u
 xpp7 n3 vdd vr vr sg13_lv_pmos w=1u l=0.13u
 
-* ESTIMATED WIRE LOADS
-* About 50 um of Metal2 and Metal3 a node, to four gates and two buffer inputs.
-cw0 p0 vss 5f
-cw1 n0 vss 5f
-cw2 p1 vss 5f
-cw3 n1 vss 5f
-cw4 p2 vss 5f
-cw5 n2 vss 5f
-cw6 p3 vss 5f
-cw7 n3 vss 5f
-
 * SUPPLY DECOUPLING
 * VR is fed by current sources, so its ripple at eight times the carrier is set by this capacitor.
 xcvr vr vss cap_cmim w=25u l=25u   ; about 1 pF
