@@ -1,13 +1,13 @@
 BUTRO core alone, VR fed by a bench current, phases taken through the rotating mux select
 .include benches/mux_load.spice
-.param sel_start=3n sel_window=1.6n
+.param sel_start=3n sel_window=2n
 .param supply={vdd}
 vdd vdd 0 {vdd}
 
 * RING SUPPLY
-* A PMOS mirror of ten stands in for the bank, about 2.5 mA at typical, so VR stays below VDD and
+* A PMOS mirror of ten stands in for the bank, about 3 mA at typical, so VR stays below VDD and
 * the source has the bank's kind of output resistance.
-iset gset 0 dc 250u
+iset gset 0 dc 320u
 xset gset gset vdd vdd sg13_lv_pmos w=11.5u l=0.18u ng=8
 xsource vr gset vdd vdd sg13_lv_pmos w=115u l=0.18u ng=80
 
@@ -33,9 +33,9 @@ option gear reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save xdut.p0 vdd vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-tran 1p 15.7n 0 2p
+tran 1p 18.9n 0 2p
 let ref = v(xdut.p0)
 wrdata core_alone.txt ref vdd vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-meas tran vr_mean avg v(vr) from=3n to=15.7n
+meas tran vr_mean avg v(vr) from=3n to=18.9n
 .endc
 .end
