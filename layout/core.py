@@ -325,8 +325,13 @@ def delay_cell(kit, dummy=False):
         for y in (RAIL_VSS, RAIL_VR):
             box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     box(cell, NWELL, 0, NWELL_Y0, width, NWELL_Y1)
-    for level in (1, 2, 4):
-        box(cell, METAL[level], 0, RAIL_VRN - 0.25, width, RAIL_VRN + 0.25)
+    # Metal2 and Metal4 of VRN stop short of the output columns, which cross the rails on Metal3.
+    box(cell, METAL[1], 0, RAIL_VRN - 0.25, width, RAIL_VRN + 0.25)
+    out = COLUMN["out"]
+    pieces = ((0, out - 0.85), (out + 0.85, width - out - 0.85), (width - out + 0.85, width))
+    for level in (2, 4):
+        for x0, x1 in pieces:
+            box(cell, METAL[level], x0, RAIL_VRN - 0.25, x1, RAIL_VRN + 0.25)
     for x in VRN_TAPS:
         stack(cell, x, RAIL_VRN, 1, 4)
     box(cell, METAL[5], 0, RAIL_VR - 0.6, width, RAIL_VR + 0.6)
@@ -535,17 +540,21 @@ STAGE_FRAME = [
     Frame(XS, YB, CELL_WIDTH, CELL_HEIGHT),
 ]
 STAGES = [("n3", "p3", "p2", "n2"), ("p0", "n0", "p3", "n3"), ("p1", "n1", "n0", "p0"), ("p2", "n2", "n1", "p1")]
-TRACK = {"p2": 0, "n2": 1, "p1": 2, "n1": 3, "n0": 4, "n3": 5, "p3": 6, "p0": 7}  # from the lower row up
+# Stages 1 and 3 carry their N node on the cell's left half. Every buffer then takes its inp on the
+# half that faces the centre of its row, where the neighbouring gate runs 45 degrees from its own.
+LEFT_N = (False, True, False, True)
+TRACK = {"p0": 0, "n1": 1, "p2": 2, "n3": 3, "n0": 4, "p1": 5, "n2": 6, "p3": 7}  # from the lower row up
 ROWS = {"upper": (XS + SHIFT - CELL_WIDTH, YT, True), "lower": (XS - CELL_WIDTH, YB, False)}
 ROW_WIDTH = 4 * CELL_WIDTH
 
 # Outside each stage, in its own frame (v below zero): the far-buffer tracks, the landings on the
-# input capacitors, and the buffers. Buffer k + 4 sits over its stage, buffer k beyond it.
-STRIP = {"p": 1.9, "n": 0.7}
+# input capacitors, and the buffers. Buffer k + 4 sits over its stage, mirrored, and buffer k beyond
+# it. A dummy half keeps them apart, because abutted buffers of one stage put gates in antiphase
+# 0.4 um apart on Metal5, which delays every buffer whose output side faces the other.
+STRIP = {"left": 2.5, "right": 0.5}
 LAND, EDGE = 3.1, 3.7
-NEAR = {"p": 4.07, "n": CELL_WIDTH - 4.07}  # landings lie 0.82 um inside the top plate
-FAR = {"p": -7.93, "n": -3.13}
-NEAR_MIRROR = [True, False, True, False]  # so that p_k meets the half of its own input
+NEAR = {"left": 4.07, "right": CELL_WIDTH - 4.07}  # landings lie 0.82 um inside the top plate
+FAR = {"left": -13.93, "right": -8.33}
 
 # Straps and pins outside the block
 VDD_X, ENB_X, VRN_X, VSS_X, PIN_X = -0.8, -2.2, 5.0, 61.6, 1.6
@@ -600,15 +609,22 @@ def ring_block(top, kit, library):
     channel(top)
 
 
+def columns(k):
+    """The nodes on the output, input and skew columns of stage k, left half first."""
+    inp, inn, skp, skn = STAGES[k]
+    halves = ((f"p{k}", inp, skp), (f"n{k}", inn, skn))
+    return halves[::-1] if LEFT_N[k] else halves
+
+
 def channel(top):
     """One Metal4 track a node, with Metal3 stubs from the columns. Short tracks run on past their
     last column so that every node carries the same length of wire."""
     bottom, tracks = YB + CELL_HEIGHT, {}
     for k, frame in enumerate(STAGE_FRAME):
-        inp, inn, skp, skn = STAGES[k]
-        for u, node in ((COLUMN["out"], f"p{k}"), (CELL_WIDTH - COLUMN["out"], f"n{k}"),
-                        (COLUMN["in"], inp), (CELL_WIDTH - COLUMN["in"], inn),
-                        (COLUMN["skew"], skp), (CELL_WIDTH - COLUMN["skew"], skn)):
+        (out_left, in_left, skew_left), (out_right, in_right, skew_right) = columns(k)
+        for u, node in ((COLUMN["out"], out_left), (CELL_WIDTH - COLUMN["out"], out_right),
+                        (COLUMN["in"], in_left), (CELL_WIDTH - COLUMN["in"], in_right),
+                        (COLUMN["skew"], skew_left), (CELL_WIDTH - COLUMN["skew"], skew_right)):
             tracks.setdefault(node, []).append((frame.x(u), frame.y(CELL_HEIGHT)))
     track_y = {node: bottom + MARGIN + PITCH * index for node, index in TRACK.items()}
     length = {node: max(x for x, _ in ends) - min(x for x, _ in ends) + sum(abs(y - track_y[node]) for _, y in ends)
@@ -633,28 +649,27 @@ def buffers(top, kit, library):
     library.add(cell, dummy, *halves)
     rails = {name: [] for name in ("vdd", "vss", "tie", "enb")}
     for k, frame in enumerate(STAGE_FRAME):
-        near = frame.inner(0, -EDGE - BUFFER_HEIGHT, BUFFER_WIDTH, BUFFER_HEIGHT, mirror=NEAR_MIRROR[k], flip=True)
-        far = frame.inner(-BUFFER_WIDTH, -EDGE - BUFFER_HEIGHT, BUFFER_WIDTH, BUFFER_HEIGHT,
-                          mirror=not NEAR_MIRROR[k], flip=True)
-        end = frame.inner(-BUFFER_WIDTH - HALF_WIDTH, -EDGE - BUFFER_HEIGHT, HALF_WIDTH, BUFFER_HEIGHT, mirror=True, flip=True)
+        near = frame.inner(0, -EDGE - BUFFER_HEIGHT, BUFFER_WIDTH, BUFFER_HEIGHT, mirror=True, flip=True)
+        far = frame.inner(-BUFFER_WIDTH - HALF_WIDTH, -EDGE - BUFFER_HEIGHT, BUFFER_WIDTH, BUFFER_HEIGHT, flip=True)
+        gap = frame.inner(-HALF_WIDTH, -EDGE - BUFFER_HEIGHT, HALF_WIDTH, BUFFER_HEIGHT, mirror=True, flip=True)
         near.place(top, cell)
         far.place(top, cell)
-        end.place(top, dummy)
+        gap.place(top, dummy)
         for index, placed in ((k + 4, near), (k, far)):
             placed.label(top, 3, f"ph{index}", BUFFER_WIDTH - LANE["out"], OUT_TOP - 0.2)
         if k in (0, 3):
-            x = min(end.x(0), end.x(HALF_WIDTH))
-            rails["vdd"].append((x, end.y(BUF_RAIL["vdd"])))
-            rails["enb"].append((x, end.y(ENB_Y)))
+            x = min(far.x(0), far.x(BUFFER_WIDTH))
+            rails["vdd"].append((x, far.y(BUF_RAIL["vdd"])))
+            rails["enb"].append((x, far.y(ENB_Y)))
         if k in (1, 2):
-            x = max(end.x(0), end.x(HALF_WIDTH))
-            rails["vss"].append((x, end.y(BUF_RAIL["vss"])))
-            rails["tie"].append((x, end.y(BUF_RAIL["tie"])))
+            x = max(far.x(0), far.x(BUFFER_WIDTH))
+            rails["vss"].append((x, far.y(BUF_RAIL["vss"])))
+            rails["tie"].append((x, far.y(BUF_RAIL["tie"])))
 
         # RING NODES TO THE INPUT CAPACITORS
         # Each node runs straight out to the buffer over its stage and along a track to the one
-        # beyond. P's track is the outer one, so both nodes carry the same length.
-        for side, u in (("p", COLUMN["out"]), ("n", CELL_WIDTH - COLUMN["out"])):
+        # beyond. The left column takes the outer track, so both nodes carry the same length.
+        for side, u in (("left", COLUMN["out"]), ("right", CELL_WIDTH - COLUMN["out"])):
             frame.vwire(top, 3, u, 0, -LAND)
             frame.landing(top, NEAR[side], -LAND, -EDGE - PLATE_Y)
             frame.stack(top, u, -STRIP[side], 3, 4)

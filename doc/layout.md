@@ -9,24 +9,25 @@ The core (subcircuit `core`: the ring, its park devices, the VR decoupling capac
 The core is 91.5 um by 82.5 um. The four stages form a 2 x 2 block in the middle, with stages 0 and 1 in the upper row and stages 3 and 2 below them. Stage k drives the NMOS inputs of stage k + 1 and the skewed PMOS of stage k + 2, so in this block every stage sits next to the two stages it drives. The side connections run across or along the channel between the rows and the skew connections run across the diagonal.
 
 - Stage rows. Each row holds two stages with a dummy delay cell at either end. Stage 1 is the mirror image of stage 0 about the vertical centre line, and stages 3 and 2 are the mirror images of stages 0 and 1 about the horizontal one, so every gate keeps the same orientation. A cell carries its delay-cell transistors and the park devices of its own two nodes. Its VSS and VRN rails face outward, and every input and output column leaves at the edge that faces the channel. The upper row is shifted 0.8 um to the right, so no column of one row lines up with a column of the other.
-- Channel. The channel is 9.6 um high and holds one Metal4 track for each ring node at a 1.2 um pitch, with no shields. Metal3 stubs continue the columns to the tracks. From the lower row up the tracks carry P2, N2, P1, N1, N0, N3, P3 and P0.
-- Buffers. Buffer k + 4 sits directly outside stage k and buffer k next to it, outside the dummy delay cell, with a dummy half buffer at each end of both buffer rows. A buffer is 12 um wide, with its P side on the left and its N side mirrored on the right, and its two input capacitors at the edge that faces the ring. PH0 to PH7 leave on Metal3 at the outer edges.
-- Input strip. A 3.7 um strip separates each stage row from its buffers. The output columns run down across the rails and land on the input capacitors of the near buffer, and two Metal4 tracks in the strip carry P and N on to the far buffer.
-- Supplies. VR runs on Metal1 with a Metal5 strap along each stage row, and both straps reach the top plate of the decoupling capacitor (25 um by 25 um MIM, right of the block) on TopMetal1. The capacitor's bottom plate joins the VSS strap on Metal5. VRN runs on Metal1, Metal2 and Metal4 along each row, and a Metal2 strap left of the block joins the two rows. VSS has a Metal3 strap on the right, VDD a Metal3 strap on the left, and enb a Metal4 strap further left.
-- Park gates. Four Metal4 lines (a to d) run along each stage row. Every stage ties its park gates alike (P side NMOS to a, P side PMOS to c, N side NMOS to b, N side PMOS to d). Under stage 0, lines a and d carry park and parkb. Elsewhere they are VSS and VDD.
+- Halves. The delay cell is symmetric, so either half can carry either node. Stages 0 and 2 carry P on the cell's left half and stages 1 and 3 carry N there. With this choice every buffer meets the same neighbours (see Matching).
+- Channel. The channel is 9.6 um high and holds one Metal4 track for each ring node at a 1.2 um pitch, with no shields. Metal3 stubs continue the columns to the tracks. The tracks are in phase order, P0, N1, P2, N3, N0, P1, N2 and P3 from the lower row up, so neighbouring tracks are 45 degrees apart and no node runs next to its complement.
+- Buffers. Each buffer row holds, from one edge to the other, the far buffer of one stage, a dummy half buffer and that stage's near buffer, then the near buffer, a dummy half and the far buffer of the other stage. Buffer k + 4 is the near buffer of stage k and buffer k the far one. A buffer is 12 um wide, with its P side on the left and its N side mirrored on the right, and its two input capacitors at the edge that faces the ring. PH0 to PH7 leave on Metal3 at the outer edges.
+- Input strip. A 3.7 um strip separates each stage row from its buffers. The output columns run down across the rails and land on the input capacitors of the near buffer, and two Metal4 tracks in the strip, 2 um apart, carry the nodes on to the far buffer.
+- Supplies. VR runs on Metal1 with a Metal5 strap along each stage row, and both straps reach the top plate of the decoupling capacitor (25 um by 25 um MIM, right of the block) on TopMetal1. The capacitor's bottom plate joins the VSS strap on Metal5. VRN runs on Metal1, Metal2 and Metal4 along each row, and a Metal2 strap left of the block joins the two rows. Its Metal2 and Metal4 stop 0.85 um short of each output column, where the column crosses the rails on Metal3. VSS has a Metal3 strap on the right, VDD a Metal3 strap on the left, and enb a Metal4 strap further left.
+- Park gates. Four Metal4 lines (a to d) run along each stage row. Every stage ties its park gates alike (left half NMOS to a, left half PMOS to c, right half NMOS to b, right half PMOS to d). Under stage 0, lines a and d carry park and parkb. Elsewhere they are VSS and VDD.
 
 Outside the cells, ring node wires run on Metal3 and Metal4 without shields, at least 0.5 um from each other, and on TopMetal1 only at the landings.
 
 ## Matching
 
-- Every stage is the same cell. Its left half carries the P output and its right half the N output, drawn as mirror images. The two cross-coupling wires cross the centre line on Metal2, each 4.9 um long.
+- Every stage is the same cell, and its two halves are mirror images. The two cross-coupling wires cross the centre line on Metal2, each 4.9 um long.
 - The dummy delay cells at the row ends hold the same transistors with every terminal tied to its source rail, so every stage has a delay cell on either side.
-- Each ring node has exactly three columns in the channel (its own output, the input of the next stage and the skew input two stages on) and one track. The tracks of shorter nodes continue past their last column, so every node carries 29.6 um of channel wire on the same layers with three vias. The wrap-around from stage 3 and the crossed skew pairs are therefore as long as the straight wires.
-- Every node drives one near buffer and one far buffer. The near input runs straight out on Metal3 (3.1 um). The far input turns onto a strip track, and P takes the outer track, so the far routes of P and N are both 13.3 um long.
-- The buffers are one cell, placed in four orientations so that each node meets the half of its own input. Every buffer has a buffer or a dummy half on either side. The dummy halves hold only transistors and the bias resistor, tied to the rails.
+- Each ring node has exactly three columns in the channel (its own output, the input of the next stage and the skew input two stages on) and one track. The tracks of shorter nodes continue past their last column, so every node carries 35.8 um of channel wire on the same layers with three vias.
+- Every node drives one near buffer and one far buffer. The near input runs straight out on Metal3 (3.1 um). The far input turns onto a strip track, and the left column takes the outer track, so both far routes are 18.7 um long.
+- The buffers are one cell. Every near buffer turns its P side (inp) toward the centre of its row and every far buffer toward the outer edge, so every inn half faces a dummy half. The inp gates of the two near buffers face each other 45 degrees apart. The dummy halves hold only transistors and the bias resistor, tied to the rails.
 - Inside a buffer, bp and bn cross the centre line on Metal2 with equal lengths, and PH leaves every buffer on the same lane with the same length.
 
-The input capacitors use the kit's 4.4 um cap_cmim with the top plate facing the ring. Each landing of a ring node on TopMetal1 stays 0.82 um inside the top plate, because a TopMetal1 tab beyond the plate edge breaks the 1.64 um minimum width.
+The input capacitors use the kit's 4.4 um cap_cmim with the top plate facing the ring, so the bottom plate's parasitic is on the buffer gate (gp, gn). Each landing of a ring node on TopMetal1 stays 0.82 um inside the top plate, because a TopMetal1 tab beyond the plate edge breaks the 1.64 um minimum width.
 
 ## Buffer devices
 
@@ -44,57 +45,74 @@ The buffer is drawn from `circuit/buffer.spice`. Every MOS is 0.13 um long.
 
 ## Running
 
-`make layout` writes the ring without its estimated wire capacitors to `build/lvs/ring.spice` and runs the script. `python3 layout/core.py --png doc/core_layout.png` also renders the picture. The script needs the `klayout` module (on this machine it comes with `$PYTHON_EXE`) and gdstk.
+`make layout` runs the script. `python3 layout/core.py --png doc/core_layout.png` also renders the picture. The script needs the `klayout` and `gdstk` modules.
 
 `signoff run -j 2 signoff/core.toml` runs DRC, LVS, extraction and the core_alone bench. `signoff extract signoff/core.toml core` matches the layout alone and writes `build/extracted/core.spice` in seconds.
 
 ## Results
 
-From `signoff run -j 2 signoff/core.toml` on the extracted layout. The checks come from a rerun with `--only drc,lvs,pex`, because the full run was stopped at the fast_hot bench.
+From `signoff run -j 2 signoff/core.toml --only drc,lvs,pex` on the layout described above.
 
 | Check | Result |
 |---|---|
 | drc (kit KLayout deck) | PASS, no violation |
 | lvs (Magic and Netgen) | PASS, 241 devices and 15 ports match |
-| pex | PASS, core.wiring_fF = 521.9 |
+| pex | PASS, core.wiring_fF = 522.8 |
 | core.area_um2 | 7548.8 |
-| core_function | FAIL, the phases are in order at typical and fast_cold only, and fast_hot gave no result |
 
 Extracted wiring capacitance of each ring node, in phase order, from the same extraction (fF):
 
-| Node | Total | To VSS | To other ring nodes | To VR |
-|---|---|---|---|---|
-| P0 | 19.8 | 3.7 | 6.9 | 5.4 |
-| N1 | 19.8 | 3.5 | 7.5 | 5.1 |
-| P2 | 19.4 | 3.9 | 6.5 | 5.4 |
-| N3 | 19.8 | 3.7 | 7.1 | 5.3 |
-| N0 | 20.0 | 3.3 | 7.7 | 5.1 |
-| P1 | 19.7 | 4.1 | 6.9 | 5.2 |
-| N2 | 20.0 | 3.5 | 7.6 | 5.2 |
-| P3 | 20.0 | 3.8 | 7.7 | 5.1 |
-
-The previous floorplan, a single ring row with a 48 um shielded bus, carried 42 to 45 fF a node. The rest of each total is about 1.7 fF to VRN, 1.0 fF to the gate nodes of the two buffers it drives, and 1 fF to VDD, the park lines and other buffer nodes.
-
-About 11.1 fF of each node lies inside the delay cells. We measured this by extracting one delay cell with its park devices alone (`signoff extract` on a one-cell layout, same Magic setup). The output carries 7.5 fF there, 3.5 fF of it to VR, mostly the drain strips of the ten-finger pull-up beside its source strips. The NMOS input gate carries 1.4 fF and the skewed PMOS gate 2.2 fF. A node therefore cannot come down to the 5 fF of the schematic estimate with this delay cell, whatever the floorplan. Of the 8.7 fF outside the cells, the channel takes about 3.3 fF, the buffer capacitors' own plate parasitics about 2 fF, the far-buffer route 1 fF and the near route 0.6 fF, with the rest to VSS through the substrate.
-
-In the core_alone bench of the full run, with 2.5 mA into VR:
-
-| Corner | Frequency (GHz) | VR (V) | Worst duty (%) | Phase error (deg) | Phases in order |
+| Node | Total | To VSS | To other ring nodes | To VR | To VRN |
 |---|---|---|---|---|---|
-| typical | 3.47 | 1.006 | 49.1 | 3.8 | yes |
-| fast_cold | 3.83 | 0.942 | 47.7 | 4.3 | yes |
-| fast_hot | | | | | no result, the operating point failed and the transient start had not finished after 30 minutes |
-| slow_cold | | 1.076 | | | no, no output rises twice in its window |
-| slow_hot | | 1.073 | | | no, the outputs do not swing full |
+| P0 | 20.1 | 4.2 | 6.9 | 5.3 | 1.5 |
+| N1 | 20.1 | 4.8 | 6.8 | 5.3 | 1.4 |
+| P2 | 20.8 | 4.4 | 8.0 | 5.1 | 1.4 |
+| N3 | 21.4 | 4.4 | 8.4 | 5.2 | 1.5 |
+| N0 | 20.8 | 4.1 | 7.6 | 5.3 | 1.8 |
+| P1 | 21.2 | 4.2 | 8.1 | 5.3 | 1.8 |
+| N2 | 20.9 | 4.3 | 7.8 | 5.3 | 1.8 |
+| P3 | 20.2 | 4.1 | 6.9 | 5.5 | 1.8 |
 
-The extracted core runs 25 % faster than with the previous floorplan (2.77 GHz at typical) but is still short of 4 GHz. At the slow corners VR reaches its 1.07 V ceiling, and the ring swing no longer drives the buffers to full swing.
+The rest of each total is about 1.1 fF to the gates of the two buffers it drives, which lies in parallel with the input capacitors, and 0.6 to 1 fF to VDD and the park lines. The totals are about 0.9 fF above those of the previous arrangement (19.4 to 20.0 fF), because the far routes and the channel tracks are longer. The effective load is lower, because no track runs next to its complement and no buffer gate faces a gate in antiphase.
 
-The phase error does not come from the schematic. The same bench on the schematic, with its 5 fF estimates, gives 4.05 GHz and 0.14 degrees at typical. In the extracted core, every output whose buffer takes a P node on inp lags the outputs that take an N node on inp, by about 2.3 degrees on average, in all four stages. Two edited copies of the extracted netlist, each simulated at typical with `signoff sim` and the copy given as `extracted`, narrow this down:
+Core_alone at typical on the extracted layout:
+
+| Deck | Layout | Frequency (GHz) | VR (V) | Worst duty (%) | Phase error (deg) |
+|---|---|---|---|---|---|
+| 2.5 mA ideal source with 5 kohm | previous | 3.47 | 1.006 | 49.1 | 4.0 |
+| 2.5 mA ideal source with 5 kohm | this one | 3.57 | 1.006 | 49.5 | 0.84 |
+| PMOS mirror, 320 uA reference | previous | 3.33 | 0.988 | 48.8 | 4.5 |
+| PMOS mirror, 320 uA reference | this one | 3.42 | 0.988 | 49.2 | 0.96 |
+
+The first two rows come from the core_alone deck as it stood with an ideal 2.5 mA source (1.6 ns select windows), run with ngspice on copies of `build/signoff/core.sim.core_alone` that take each extracted netlist. The last row is `signoff sim signoff/core.toml core_alone --corner typical` with the committed deck (PMOS mirror, 2 ns windows), and the row above it is the same run folder with the previous extracted netlist. The same command at fast_cold gives 4.18 GHz, VR 0.968 V, 47.8 % worst duty and 0.93 degrees. At slow_hot the outputs still do not swing full, and at slow_cold the operating point failed and the transient start had not finished after 12 minutes, so neither gives a phase error.
+
+## Phase skew
+
+With the previous arrangement, every output whose buffer takes a P node on inp lagged the outputs that take an N node, by about 2.3 degrees. We simulated edited copies of that extracted netlist with the ideal-source deck:
 
 | Netlist | Frequency (GHz) | Phase error (deg) |
 |---|---|---|
-| extracted | 3.47 | 3.8 |
-| couplings between ring nodes moved to VSS | 3.59 | 3.7 |
-| couplings from ring nodes into the buffers removed | 3.49 | 3.4 |
+| extracted | 3.47 | 4.0 |
+| every parasitic on buffer-internal nets removed | 3.84 | 2.1 |
+| parasitics of the buffer gates (gp, gn) removed | 3.92 | 2.3 |
+| parasitics of bp, bn, cp, cn, vddi and dum removed | 3.53 | 3.4 |
+| couplings between nets of different buffers removed | 3.55 | 2.6 |
 
-Neither kind of coupling explains the error. The wiring totals of P and N nodes agree within 0.6 fF and the extracted junction areas and gate widths of each pair are equal, so the remaining suspects are the capacitance to VSS of the P and N routes outside the cells and the buffers themselves. A channel with the tracks in phase order (N1, P2, N3, N0, P1, N2, P3, P0 from the lower row up) made it worse, at 5.2 degrees.
+Only the buffer gates mattered, through the six 1.1 fF couplings between the input capacitors' bottom plates of abutted buffers, 0.4 um apart on Metal5. At the row centres the two near buffers faced each other with the gates of two N nodes 135 degrees apart, while the gates of the P nodes faced the dummy halves. Every N node therefore carried about 1.5 fF more effective load, and the outputs that follow an N node (those whose buffer takes a P node on inp) lagged. The near and far buffers of one stage also faced each other with gates in antiphase, on their N sides (which drive out) in stages 0 and 2 and on their P sides in stages 1 and 3, which added an error from stage to stage.
+
+The fixes, each simulated with the same deck:
+
+| Layout | Frequency (GHz) | Phase error (deg) |
+|---|---|---|
+| stages 1 and 2 with N on the left half | 3.50 | 3.4 |
+| the same with a dummy half between the near and far buffers | 3.52 | 1.5 |
+| the same with the channel tracks in phase order | 3.54 | 1.3 |
+| stages 1 and 3 with N on the left half, VRN and strip changes as drawn | 3.57 | 0.84 |
+
+With stages 1 and 3 carrying N on the left half, every buffer meets its neighbours with the same halves. Its inn half faces a dummy half, and its inp half faces either the other near buffer's inp (45 degrees away) or the row edge. With stages 1 and 2 instead, the near buffers of the lower row met at their inn halves, and PH6 to PH7 was the worst spacing at 1.6 degrees.
+
+## Wiring load
+
+A delay cell extracted alone with its park devices (`signoff extract` on a one-cell layout) puts 11.0 fF on each of its nodes. The output carries 7.4 fF of it, 3.5 fF to VR, and 2.2 fF of that comes from the pull-up's Metal1 drain strips beside its source strips. Because every drain strip of the PCell faces source strips along the whole finger, this part scales with W and not with ng (10 fingers give 3.46 fF to VR, 4 fingers 3.38 fF in a trial extraction). Four fingers would take 0.9 fF off the skewed PMOS gate but need a 3 um taller cell. The input NMOS gate carries 1.4 fF and the skewed PMOS gate 2.2 fF.
+
+Outside the cells the buffer gates matter as much as the ring wiring, because the 30 fF input capacitor passes almost all of a gate's load on to the ring node (removing the gates' parasitics took the frequency from 3.47 to 3.92 GHz in the table above). Each gate carries about 5 fF, of which 0.7 fF couples to the other gate of its own buffer (in antiphase), 0.6 fF to cp or cn and 0.5 fF to bp or bn.
