@@ -5,7 +5,7 @@ CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 .PHONY: macro test tables trim buffer settle crossings clean layout
 
 # The macro at typical, without the mismatch samples
-macro:
+macro: layout
 	signoff sim $(CONFIG) macro --corner typical --samples 0
 
 # The core's GDS
@@ -20,14 +20,14 @@ test: layout
 tables:
 	cd sizing && $(PYTHON) gmid.py && $(PYTHON) inverter_delay.py && $(PYTHON) bank_dc.py && $(PYTHON) ring_sweep.py
 
-trim:
+trim: layout
 	$(PYTHON) -m butro.write_codes $(CONFIG)
 
 buffer:
 	$(PYTHON) sizing/buffer_check.py
 
 # Start-up and settling from a long idle at every corner
-settle:
+settle: layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) startup --corner $$corner --samples 0 || exit 1; done
 
 # Each block's shortest bench at the crossings of the ranges, outside CI

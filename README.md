@@ -53,11 +53,13 @@ The project needs the `signoff` command of this machine (`signoff help`), with n
 | Command | What it does |
 |---|---|
 | `make` | the macro bench at typical, printing its figures |
-| `make test` | the pytest cases, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | the core's GDS from `layout/core.py` into `build/gds/core.gds` |
+| `make test` | the layout, the pytest cases, then `signoff run` on each configuration in `signoff/` |
 | `make tables` | the gm/ID, inverter-delay, bank and ring sizing tables in `sizing/tables/` |
 | `make trim` | the trim search on transistors at tt, ss and ff, which rewrites `benches/trim_codes.spice` |
 | `make buffer` | the buffer alone at every corner and at VR 0.6 and 1.0 V (`doc/buffer.md`) |
 | `make settle` | the start-up bench at every corner (`doc/startup.md`) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) |
 
 `.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`. On this machine's eight cores a whole `.ci/run` in a fresh clone, with an empty HOME, took 975 s and 752 s in two runs, against the 30 minutes that CI aims at.
 
@@ -66,6 +68,7 @@ The project needs the `signoff` command of this machine (`signoff help`), with n
 | Folder | Contents |
 |---|---|
 | `circuit/` | one block a file: delay_cell, ring, bank, bias, buffer, enable, and the levels core and butro |
+| `layout/` | the gdstk script that draws the core (`doc/layout.md`) |
 | `benches/` | ngspice decks, the shared harness with the mux load, and the committed trim codes |
 | `butro/` | waveform measurement, trim search and the command benches for trim, noise and drift |
 | `sizing/` | scripts that generate the sizing tables |
