@@ -103,15 +103,16 @@ column.
    * - 14
      - Rows that must hold on the extracted core are judged only in a schematic configuration.
      - serious
-     - Not built yet: the core layout and its kind analog configuration are listed in
-       ``signoff/pending``.
-     - pending
+     - The core is drawn by ``layout/core.py`` and judged by ``signoff/core.toml`` (kind analog,
+       DRC, LVS and core_alone on the extracted netlist). ``signoff/butro.toml`` takes the core
+       from its layout, so every macro row runs on the extracted core.
+     - ``signoff run signoff/core.toml``; every row of ``signoff/butro.toml``
    * - 15
      - No bench sees the carrier error after a real enable, because the start-up bench stopped at
        8 ns.
      - serious
-     - The start-up bench runs 23 ns after EN and prints the largest period error from 10 ns on.
-       It meets 0.5 % at every corner, at slow_cold by 0.001 % only (``doc/startup.md``).
+     - The start-up bench runs 23 ns after EN and prints the largest period error from 10 ns on,
+       against the settled period of a second run in the same deck (finding 20).
      - ``enable_settling`` row at every corner
    * - 16
      - At 1.08 V the slow corners are capped by the ring, and the buffer was sized for the 3.3 GHz

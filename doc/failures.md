@@ -115,3 +115,16 @@ The row stays unmet. The best figure is the committed buffer's, 47.2 to 55.3 % i
 ## Operating point lost at slow_cold
 
 To save 80 uA the input copy of the bias was cut to one slice with a gain of 20 in the NMOS mirror. At slow_cold the operating point of the macro bench then failed with NaN node voltages through every gmin and source step, and neither a higher iteration limit nor more steps recovered it (macro bench). The copy went back to five slices and a gain of four. The power was found instead in the buffers' dummy drivers, which were cut to a quarter of the output driver.
+
+## Drawn ring slower than its schematic
+
+The first drawing of the core, a row of stages over a shielded 48 um bus, put 42 to 45 fF of wiring on every ring node against the 5 fF that the schematic estimated, and the extracted core ran at 2.77 GHz at typical in core_alone (`doc/layout.md`). A 2 x 2 ring with each stage's buffers beside it brought the wiring down to about 20 fF a node. Half of that sits inside the delay cell, mostly the pull-up's drain strips beside its source strips, and does not shrink with the floorplan. With the same bench current the extracted core runs at 3.42 GHz where the schematic without wire loads runs at 4.05 GHz, so the trim needs PVT 21 instead of 13 at typical, and the slow process no longer reaches 4.00 GHz at 1.2 V. This is not fixed. The delay cell needs its own transistor drawing, and the buffer gates need less parasitic, because the 30 fF input capacitor passes their load on to the ring.
+
+## Phase skew of the drawn core
+
+The 2 x 2 drawing first gave 3.8 to 4.5 degrees of worst adjacent-phase error at typical, extracted, against 0.14 degrees on the schematic. Every output that follows an N node lagged by about 2.3 degrees. Simulations of edited copies of the extracted netlist traced it to 1.1 fF couplings between the bottom plates of neighbouring buffers' input capacitors, where the gates of two N nodes faced each other in antiphase and the P nodes faced dummies. Mirroring the node halves of stages 1 and 3, a dummy half between the buffers of one stage and channel tracks in phase order brought the error to 0.96 degrees (core_alone at typical, extracted).
+
+## Buffers on the extracted core at the slow corners
+
+At slow_hot the selected output of the extracted core swings only down to 0.16 to 0.32 V, above the 0.108 V full-swing level, at 2.4 to 3.0 GHz (core_alone and macro, extracted). The buffer's own wiring slows its stages, and on the schematic it had only 12 mV of margin there. This is not fixed, and it is listed in `signoff/pending` under the rows that it breaks.
+
