@@ -410,13 +410,11 @@ def buffer(kit):
         box(cell, METAL[2], 0, ENB_Y - 0.2, HALF_WIDTH, ENB_Y + 0.2)
         box(cell, NWELL, 0, 7.6, HALF_WIDTH, BUF_RAIL["vddi"])
 
+        rails = ((rows["na"] + rows["nb"], "vss"), (rows["pa"], "vdd"), (rows["pb"], "vddi"))
         if dummy:
-            for placed in rows["na"] + rows["nb"]:
-                placed.tied(BUF_RAIL["vss"])
-            for placed in rows["pa"]:
-                placed.tied(BUF_RAIL["vdd"])
-            for placed in rows["pb"]:
-                placed.tied(BUF_RAIL["vddi"])
+            for group, rail in rails:
+                for placed in group:
+                    placed.tied(BUF_RAIL[rail])
             for x in ends:
                 stack(cell, x, 0.75, 1, 2)
             hwire(cell, 2, ends[0], ends[1], 0.75)
@@ -431,12 +429,9 @@ def buffer(kit):
         m2n, m3n = rows["nb"]
         m2p, m3p = rows["pa"]
         m1p, mlp, header = rows["pb"]
-        for placed in rows["na"] + rows["nb"]:
-            placed.source_ends(BUF_RAIL["vss"])
-        for placed in rows["pa"]:
-            placed.source_ends(BUF_RAIL["vdd"])
-        for placed in rows["pb"]:
-            placed.source_ends(BUF_RAIL["vddi"])
+        for group, rail in rails:
+            for placed in group:
+                placed.source_ends(BUF_RAIL[rail])
 
         # INPUT CAPACITOR
         cap = kit.device("cmim", w=spec[f"xcc{side}"]["w"], l=spec[f"xcc{side}"]["l"])
