@@ -66,7 +66,7 @@ The project needs the `signoff` command of this machine (`signoff help`), with n
 
 `make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. On the extracted core the macro bench misses power at typical (8.75 mW), so `make` ends that way. `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list.
 
-`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`. On this machine's eight cores, with an empty HOME, the sign-off of `signoff/butro.toml` on the extracted core took 2,326 s in a fresh clone and that of `signoff/core.toml` 1,832 s, of which 30 minutes went to a run at slow_cold that never found its operating point. That run now gives up after 15 minutes, so a whole `.ci/run` takes about an hour, twice the 30 minutes that CI aims at.
+`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 44 minutes (2,643 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` on the extracted core takes most of it, and the core's run at slow_cold, which never finds its operating point, ends at its bench time limit.
 
 ## Layout of the repository
 
