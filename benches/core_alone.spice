@@ -28,6 +28,12 @@ renb enb_s enb 500
 xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vr vrn park parkb enb vdd 0 core
 .include benches/phase_mux.spice
 
+* RING STARTING STATE
+* The ring nodes are held at the parked pattern while the operating point is found, because a
+* running ring has no stable one and at ss and 0 C Newton's method finds none for the extracted core.
+.ic v(xdut.p0)=0 v(xdut.n1)=0 v(xdut.p2)=0 v(xdut.n3)=0
+.ic v(xdut.n0)={vdd} v(xdut.p1)={vdd} v(xdut.n2)={vdd} v(xdut.p3)={vdd}
+
 .control
 option gear reltol=1e-4
 set wr_singlescale

@@ -31,3 +31,10 @@ riref iref 0 200k
 * MACRO
 xdut vdd 0 iref en pvt0 pvt1 pvt2 pvt3 pvt4 acq0 acq1 acq2 acq3 acq4 acq5
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 butro
+
+* RING STARTING STATE
+* The ring nodes are held at ring_low and the supply while the operating point is found, and let
+* go when the transient starts. A running ring has no stable operating point, and at ss and 0 C
+* Newton's method finds none for the extracted core unless the ring is held.
+.ic v(xdut.xcore.p0)={ring_low} v(xdut.xcore.n1)={ring_low} v(xdut.xcore.p2)={ring_low} v(xdut.xcore.n3)={ring_low}
+.ic v(xdut.xcore.n0)={supply} v(xdut.xcore.p1)={supply} v(xdut.xcore.n2)={supply} v(xdut.xcore.p3)={supply}

@@ -4,6 +4,7 @@ BUTRO macro at its trimmed code, phases taken through the rotating mux select
 .include benches/trim_codes.spice
 .param sel_start=6n sel_window=1.6n
 .param supply={vdd}
+.param ring_low=0
 .include benches/harness.spice
 .include benches/phase_mux.spice
 

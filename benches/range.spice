@@ -4,6 +4,7 @@ BUTRO untrimmed range, every trim bit low and then every bit high
 .param pvt_code=0 acq_code=0
 .param sel_start=0 sel_window=1
 .param supply={vdd}
+.param ring_low=0
 .include benches/harness.spice
 .include benches/phase_mux.spice
 

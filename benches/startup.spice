@@ -14,6 +14,7 @@ vdd vdd 0 {vdd}
 * The second starts from the running operating point with a 0.2 ns park, so its last cycles give
 * the settled period that the first run is held to.
 .param idle_high=0 t_enable=1n
+.param ring_low={vdd - idle_high*vdd}  ; every ring node high after a long idle
 ven en_s 0 pwl(0 {idle_high*vdd} 0.1n {idle_high*vdd} 0.13n 0 {t_enable} 0 {t_enable + 0.05n} {vdd})
 ren en_s en 500
 

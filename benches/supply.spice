@@ -4,6 +4,7 @@ BUTRO supply pushing at the trimmed code, 1.2 V then 1.08 V and 1.32 V
 .include benches/trim_codes.spice
 .param sel_start=0 sel_window=1
 .param supply={vdd}
+.param ring_low=0
 .include benches/harness.spice
 .include benches/phase_mux.spice
 

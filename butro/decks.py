@@ -31,6 +31,7 @@ def macro_deck(header, netlist, pvt, acq, stop_ns, record, temp=None, columns="v
 .param pvt_code={pvt} acq_code={acq}
 .param sel_start=0 sel_window=1
 .param supply={{vdd}}
+.param ring_low=0
 .include "{ROOT / 'benches/harness.spice'}"
 .include "{ROOT / 'benches/phase_mux.spice'}"
 vdd vdd 0 {{vdd}}

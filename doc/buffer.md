@@ -14,7 +14,7 @@ Each of the eight phases has its own buffer (`circuit/buffer.spice`), which turn
 
 Both inputs are AC-coupled through a 30 fF cap_cmim into an inverter that a 10 kohm rhigh from its own output holds at its trip point. The coupling node settles with a time constant near 0.35 ns, and the high-pass corner stays below 0.5 GHz. The top plate (PLUS) faces the ring, because the bottom plate carries the larger parasitic to substrate. The kit model has no plate parasitic, so this choice only shows up after extraction.
 
-A weak cross-coupled latch between the two first-stage outputs keeps them complementary. Each side then has a predriver. The inn side drives the output driver, so PHk has the polarity of inp after three inversions. The inp side drives a quarter-size dummy driver into 2.5 fF, so the two predrivers, and therefore the latch, see equal loads.
+A weak cross-coupled latch between the two first-stage outputs keeps them complementary. Each side then has a predriver. The inn side drives the output driver, so PHk has the polarity of inp after three inversions. The inp side only steers the latch, so its inverter is a quarter and its predriver half of the inn side's, and its predriver drives a quarter-size dummy driver into 2.5 fF. Every ring node carries one inp and one inn input, so the eight nodes still see one load.
 
 While enb is high, a PMOS header cuts the supply of the self-biased inverters and the latch, and two NMOS pull the first-stage outputs low. `out` is then parked low and the buffer draws about 1 uA of leakage.
 
@@ -22,9 +22,11 @@ While enb is high, a PMOS header cuts the supply of the self-biased inverters an
 
 | Stage | NMOS | PMOS | Note |
 |---|---|---|---|
-| Input inverter | 1.5 u | 3 u | ring load near 5 fF |
+| Input inverter, inn side | 1.5 u | 3 u | ring load near 5 fF |
+| Input inverter, inp side | 0.375 u | 0.75 u | a quarter, steers the latch only |
 | Latch | 0.15 u | 0.3 u | weak |
-| Predriver | 1.5 u | 2 u | |
+| Predriver, inn side | 1.5 u | 2 u | |
+| Predriver, inp side | 0.75 u | 1 u | half |
 | Driver | 3 u | 4 u | ng=2 |
 | Dummy driver | 0.75 u | 1 u | into 2.5 fF |
 | Header | | 8 u | ng=2 |
@@ -36,21 +38,23 @@ Every length is 0.13 um.
 
 `make buffer` runs `sizing/buffer_check.py`, which drives two buffers from 0 to VR trapezoids with 48 ps edges through 1 kohm. One feeds the selected mux input and the other an unselected one, so each ring node carries two buffer inputs as in the macro. Duty and swing are taken at `out`, delay from the differential input crossing to VDD/2. Shift is the selected minus the unselected delay. The slow rows without `_4g` run at 3.3 GHz, close to the frequency that the ring reaches at 1.08 V. All figures are from the schematic.
 
-| Case | VR (V) | Duty sel / unsel (%) | Low / high, sel (% VDD) | Delay rise / fall (ps) | Shift rise / fall (ps) | I sel / unsel (mA) | Ring load (fF) | Enable to full swing (ns) |
-|---|---|---|---|---|---|---|---|---|
-| typical | 0.96 | 49.3 / 51.2 | 3.7 / 92.7 | 110 / 108 | 1.2 / -3.6 | 0.44 / 0.37 | 4.6 | 0.35 |
-| slow_hot | 1.0 | 51.8 / 52.3 | 6.2 / 91.2 | 151 / 156 | -4.7 / -6.2 | 0.28 / 0.25 | 4.3 | 1.17 |
-| slow_cold | 1.0 | 52.7 / 52.9 | 6.0 / 91.9 | 155 / 163 | -5.4 / -5.9 | 0.27 / 0.25 | 4.4 | 1.18 |
-| slow_hot at 4 GHz | 1.0 | 63.0 / 56.3 | 23.9 / 92.8 | 130 / 162 | -13.3 / 3.4 | 0.27 / 0.26 | 4.3 | never |
-| slow_cold at 4 GHz | 1.0 | 68.2 / 59.9 | 33.0 / 95.2 | 130 / 176 | -13.6 / 7.2 | 0.25 / 0.25 | 4.5 | never |
-| fast_cold | 0.6 | 50.0 / 51.0 | 0.7 / 96.7 | 86 / 86 | 3.8 / 1.4 | 0.59 / 0.46 | 5.0 | 0.31 |
-| fast_hot | 0.6 | 49.9 / 50.8 | 2.1 / 95.3 | 83 / 83 | 3.6 / 1.3 | 0.62 / 0.50 | 5.8 | 0.32 |
-| fast_cold at 4.4 GHz | 0.6 | 50.2 / 51.3 | 2.1 / 95.0 | 87 / 88 | 3.1 / 0.6 | 0.62 / 0.49 | 4.4 | 0.08 |
-| fast_hot at 4.4 GHz | 0.75 | 49.7 / 50.8 | 2.8 / 94.5 | 80 / 79 | 2.7 / 0.4 | 0.64 / 0.52 | 5.4 | 0.08 |
-| typical, VR 0.6 V | 0.6 | 55.8 / 55.9 | 7.4 / 92.5 | 116 / 131 | -1.9 / -2.2 | 0.38 / 0.32 | 3.9 | 0.87 |
-| typical, VR 1.0 V | 1.0 | 49.1 / 51.0 | 3.5 / 92.7 | 108 / 106 | 1.3 / -3.6 | 0.44 / 0.37 | 4.7 | 0.35 |
+| Case | VR (V) | Duty sel / unsel (%) | Low / high, sel (% VDD) | Delay rise / fall (ps) | Shift rise / fall (ps) | I sel / unsel (mA) | Enable to full swing (ns) |
+|---|---|---|---|---|---|---|---|
+| typical | 0.96 | 49.5 / 51.4 | 3.9 / 92.6 | 113 / 112 | 1.1 / -3.6 | 0.38 / 0.32 | 0.32 |
+| slow_hot | 1.00 | 53.0 / 52.9 | 7.0 / 91.4 | 151 / 160 | -5.8 / -5.5 | 0.21 / 0.19 | 1.17 |
+| slow_cold | 1.00 | 54.0 / 53.5 | 6.8 / 92.1 | 155 / 167 | -6.7 / -5.2 | 0.21 / 0.19 | 1.17 |
+| slow_hot at 4 GHz | 1.00 | 67.3 / 58.6 | 30.3 / 94.0 | 126 / 170 | -15.4 / 6.3 | 0.19 / 0.19 | never |
+| slow_cold at 4 GHz | 1.00 | 75.5 / 63.8 | 41.5 / 96.3 | 124 / 187 | -17.5 / 11.8 | 0.17 / 0.17 | never |
+| fast_cold | 0.60 | 50.4 / 51.3 | 1.0 / 96.5 | 93 / 94 | 3.8 / 1.5 | 0.53 / 0.40 | 0.08 |
+| fast_hot | 0.60 | 50.5 / 51.3 | 2.6 / 95.3 | 89 / 91 | 3.5 / 1.4 | 0.54 / 0.42 | 0.09 |
+| fast_cold at 4.4 GHz | 0.60 | 50.8 / 51.8 | 2.6 / 94.9 | 93 / 95 | 3.0 / 0.7 | 0.55 / 0.42 | 0.08 |
+| fast_hot at 4.4 GHz | 0.75 | 50.2 / 51.2 | 3.2 / 94.4 | 85 / 86 | 2.6 / 0.5 | 0.57 / 0.45 | 0.08 |
+| typical, VR 0.6 V | 0.60 | 59.3 / 58.0 | 9.7 / 93.3 | 114 / 138 | -3.7 / -0.6 | 0.31 / 0.27 | 1.63 |
+| typical, VR 1.0 V | 1.00 | 49.2 / 51.1 | 3.7 / 92.6 | 112 / 110 | 1.2 / -3.6 | 0.39 / 0.32 | 0.34 |
+| typical at 3.5 GHz | 0.96 | 48.8 / 50.6 | 2.4 / 93.8 | 115 / 112 | 3.0 / -2.4 | 0.37 / 0.30 | 0.18 |
+| typical at 4.5 GHz | 0.96 | 51.3 / 52.7 | 5.3 / 91.8 | 108 / 111 | -0.7 / -3.9 | 0.39 / 0.33 | 0.47 |
 
-The two cases of review finding 2 are the last two rows. With VR at 1.0 V the buffer meets duty and swing. With VR at 0.6 V and typical devices the duty is 55.8 %, because a small input leaves the self-biased inverter's own skew in place. That pairing does not occur in the macro, where VR is about 0.6 V only at the fast corners, and those rows meet duty.
+The table is from the committed buffer (attempt 47). Both buffers of the bench take their inp from one source and their inn from the other, so the inp source carries two quarter-size inputs and the inn source two full ones. The ring load is therefore no longer taken here, and core_alone gives it in effect through the ring frequency. The two cases of review finding 2 are the rows with VR at 0.6 V and 1.0 V. With VR at 1.0 V the buffer meets duty and swing. With VR at 0.6 V and typical devices the duty is 59.3 %, because a small input leaves the self-biased inverter's own skew in place. That pairing does not occur in the macro, where VR is about 0.6 V only at the fast corners, and those rows meet duty.
 
 ## Attempts
 
@@ -107,6 +111,12 @@ Attempts 1, 2 and 11 to 13 show the limit of sizing alone. The first-stage outpu
 | 44 | from 26, a set node pulled up by a PMOS on bn and down by NMOS on cp and bn in series, driver PMOS on the set node, driver NMOS on cn | T, SH, SC, FH, FC, SH4, SC4, V | 11.0 to 44.1, no edges at SC, SH4, SC4 | -0.4 / 54.3 at SH | 0.45 / 0.40 | 3.6 to 4.7 | 24.9 | no park gating needed, but the rise path is 31 ps longer at T, and at ss the stack gated by the partial-swing bn cannot pull the set node down |
 | 45 | 44 with the inn-side predriver at 1.2/2.3, 1.0/2.5 or 0.8/2.7 u to delay the fall, set gate 2/2.5 or 3/3 u | T, SC4, and SH, SC, FH, FC, SH4, V for 1.0/2.5 u | 37.9 to 55.8 at T, 46.8 to 51.3 at FH and FC, no edges at SH, SC, SH4, SC4, V | 21.2 / 80.5 at T | 0.40 to 0.43 | 3.8 to 4.7 | 13.9 | knife edge, 0.2 u of predriver PMOS moves the T duty by 11 % |
 | 46 | from 26, a 2/1.5 u inverter in every buffer driven from the complementary output, so PHk and PHk+4 form a latch | macro T | 45.6 in the macro | | 8.60 mW | | | rejected: the selected output is coupled to an unselected one with faster edges, and the duty falls |
+| 47 | from 26, inp side at a quarter (input inverter 0.75/0.375 u) and its predriver at half (1/0.75 u) | core_alone T, schematic and extracted; macro T, extracted | core_alone 48.4 (schematic), 48.6 (extracted); macro 51.2 | full swing at T | macro 7.79 mW against 8.75 | | | kept: core_alone at the same bench current runs 4.43 against 4.17 GHz on the schematic but only 3.45 against 3.42 GHz extracted |
+| 48 | 47 with the inn predriver PMOS 3 u ng=2 | core_alone T, SC, extracted | | swing lost at T and SC | | | | rejected |
+| 49 | 47 with the inn predriver 3/2 u, ng=2 | core_alone T, SC; macro T, SC, SH, extracted | core_alone 44.3 T, 55.5 SC; macro 24.6 to 61.0 | swing lost in the macro at T, SC and SH | | | | rejected |
+| 50 | 49 with the inn input inverter 4/2 u, ng=2 | core_alone T, SC; macro T, SC, SH, extracted | core_alone 44.5 T, 50.5 SC; macro 44.4 T, 59.6 to 62.9 SC, 44.9 to 49.2 SH | low level 0.13 to 0.19 V at SC, high level 0.93 V at SH | macro 7.99 mW | | | rejected: the slow corners move 15 % apart with temperature |
+| 51 | 47 with the inn predriver 3/1.5 u, the ratio of the input inverter | core_alone T, SC, extracted | | swing lost at T and SC | | | | rejected |
+| 52 | new front end: a PMOS input pair DC-coupled to the ring with an NMOS mirror load, an enb-gated tail in triode and small keep-alive currents, then an inverter, a NAND with the enable and the driver | T, SH, SC, SH4, SC4, FH, FC | 43.9 to 52.1, 27.5 at SH4 | 4.0 / 88.6 at SH | 0.47 / 0.41 | 3.5 to 6.6 | 17.0 | rejected: at ss and 1.08 V the pair has no headroom over the 0.5 V ring common mode, and every resizing moves ss 2.4 to 3 times as far as typical |
 
 Attempts 0 to 19 and 22 to 26 leave each coupling node biased by its own inverter, which is a single-pole loop and cannot oscillate. Attempts 3 to 21 close the bias around three inversions, which corrects the duty but makes every buffer an oscillator once the ring stops, for example in the first nanoseconds after EN. The buffer_stability row now holds that case. We went back to the local bias (attempts 23 and 26) and keep the duty at the slow corners as an open item.
 
@@ -124,6 +134,13 @@ Attempts 38 to 45 tried a wider first-stage latch and four set-reset output stag
 - A wider first-stage latch makes the pair switch at the differential crossing but slows it, so the slow corners lose swing before the typical duty gains anything in this bench (attempts 38 and 39).
 - An output stage that takes its rising edge from cp rising and its falling edge from cn rising must add one inversion to one of the two paths, because both triggers rise and the output edges are opposite. The extra stage costs 28 to 31 ps of imbalance at typical. Gating that stops the pull-up and pull-down from overlapping has a margin of that same stage, so the imbalance cannot be trimmed away without closing the margin (attempts 40, 41 and 44). A ratioed set-reset latch avoids the margin problem only if cp and cn never overlap, and its keeper is then too weak to drive the output stage (attempts 42 and 43).
 - The first-stage self-bias is itself a single-pole duty loop. It holds the mean of bp at the trip point, so the duty of bp follows the trip point over VDD. A filtered loop from `out` can only add to that through a resistor into the coupling node, and the coupling corner keeps that resistor above about 10 kohm. From the slope of the coupling node we estimate its loop gain in running operation well below one. A stopped ring leaves the three stages at their trip points with a high small-signal gain, which by the same estimate needs a pole below a few MHz for stability. The loop would then take far longer than the 5 ns start-up to settle, so we did not build it.
+
+Attempts 47 to 51 ran on the extracted core and attempt 52 on the schematic buffer bench, with `signoff sim` on core_alone and the macro in scratch copies whose layout the script redrew from the changed sizes.
+
+- The inp side only steers the latch, and at a quarter of its size it takes 0.96 mW off the macro at typical and 5 % off the ring load on the schematic (attempt 47). On the extracted core the gain in ring speed is under 1 %, because most of each gate's load there is its wiring.
+- At the slow corners the drawn buffer loses full swing from its own wiring. bn and bp carry about 10 fF each, against about 8 fF of predriver gates, and at slow_cold the selected outputs hold 70 to 77 % duty with lows of 0.07 to 0.34 V at 2.4 GHz (core_alone). The same run with every wiring capacitance on buffer-internal nets removed swings full at 43 to 49 %.
+- A DC-coupled PMOS pair that responds to inp minus inn (attempt 52, buffer bench on the schematic) centres typical and the fast corners but misses slow_hot at 3.3 GHz with 43.9 % and the 4 GHz slow rows by far. Its tail node sits near 1.02 V against a ring common mode of 0.5 V, so the input devices turn on only well past the crossing, and the mirror's fall lags its rise by 7 ps at typical and 16 ps at slow_cold. With 10 fF added on every internal node both this cut and the committed buffer lose their edges at typical in that bench.
+- A stronger inn chain brings back the swing at slow_cold in core_alone (attempts 49 and 50), but in the macro, at the 3.1 to 3.2 GHz of the highest code, slow_cold and slow_hot then sit 15 % of duty apart, with the low level missed at one and the high level at the other. No sizing of this chain holds both temperatures at ss with this wiring.
 
 ## Limitations
 

@@ -51,8 +51,12 @@ The trimmed frequency must move at most 4 % over 1.08 to 1.32 V at typical. In t
 | 7 | 5 with an NMOS follower as a VBP floor | supply bench, startup at every corner, range | 0.94 %, start-up met everywhere, but the lowest code at slow_cold rose to 3.66 GHz against 3.6, rejected |
 | 8 | level 105u and a full-size clamp cascode, clamp resistor 3.6 kohm | supply bench, range at slow_cold | 2.44 %, lowest code 3.31 GHz at slow_cold |
 | 9 | as 8 with 3.1 kohm | supply bench, startup at every corner, range at slow_cold, slow_hot and fast_cold | 2.17 %, kept |
+| 10 | 9 on the extracted core with the quarter-size inp side of buffer attempt 47, level resistor 105u | supply bench, extracted, committed code (4.04 GHz) | 8.15 %, VR 1.043 V at 1.2 V and 1.010 V at 1.08 V |
+| 11 | 10 with level resistor 112u and 119u | supply bench, extracted, committed code (4.10 and 4.18 GHz) | 7.99 and 8.06 %, VR follows the level up, kept at 105u |
 
-All figures are from schematic runs with `signoff sim`, and attempts 7 to 9 ran the supply bench at PVT 11, ACQ 45 (4.05 GHz) because the committed code was not yet retrimmed. The figure of the committed tree on the extracted core is in the README.
+Attempts 1 to 9 are schematic runs with `signoff sim`, and attempts 7 to 9 ran the supply bench at PVT 11, ACQ 45 (4.05 GHz) because the committed code was not yet retrimmed. The figure of the committed tree on the extracted core is in the README.
+
+On the extracted core the ring needs VR near 1.04 V for 4 GHz at 1.2 V, because its nodes carry about 20 fF of wiring each. At 1.08 V that leaves the bank 60 to 70 mV, deep in triode, so no reference level brings the copy ratio back (attempts 10 and 11). A raised level only raises the bank current at 1.2 V, and VR with it. The row stays unmet at 8.0 % until the ring runs at a lower VR, which needs less wiring on its nodes (`doc/layout.md`).
 
 ## untrimmed_highest
 
@@ -109,8 +113,11 @@ Every output must hold 50 +- 1.5 % at its VDD/2 crossing at every corner. The fi
 | 38, 39 | first-stage latch four and eight times wider | buffer bench | 46.0 to 55.3 %, swing lost at ss |
 | 40 to 45 | set-reset output stages from the two predrivers | buffer bench | 11 to 56 %, no edges at the slow 4 GHz cases |
 | 46 | a half-size inverter in every buffer from its complementary output, forming a latch between PHk and PHk+4 | macro at typical | 45.6 %, 8.60 mW, rejected |
+| 47 | inp side of the buffer at a quarter, since it only steers the latch | core_alone and macro, extracted | 50.8 % at typical and 47.1 to 47.3 % at the fast corners in the macro, 7.72 mW, kept |
+| 48 to 51 | stronger inn predriver or input inverter | core_alone and macro, extracted | 44.3 to 44.5 % at typical, slow_cold and slow_hot 15 % apart in the macro with a level missed at each |
+| 52 | DC-coupled PMOS input pair | buffer bench, schematic | 43.9 % at slow_hot, 27.5 % at 4 GHz there |
 
-The row stays unmet. The best figure is the committed buffer's, 47.2 to 55.3 % in the macro on the schematic. A buffer that centres the duty needs a first stage that responds to inp minus inn with full swing at ss, or a duty loop with an active integrator whose authority is limited so that it cannot flip a stopped chain.
+The row stays unmet. The best figure is the committed buffer's, 47.1 to 50.8 % in the macro on the extracted core where the outputs swing full, and 47.2 to 55.3 % on the schematic at every corner. A buffer that centres the duty needs a first stage that responds to inp minus inn with full swing at ss, or a duty loop with an active integrator whose authority is limited so that it cannot flip a stopped chain.
 
 ## Operating point lost at slow_cold
 
@@ -118,7 +125,7 @@ To save 80 uA the input copy of the bias was cut to one slice with a gain of 20 
 
 ## Drawn ring slower than its schematic
 
-The first drawing of the core, a row of stages over a shielded 48 um bus, put 42 to 45 fF of wiring on every ring node against the 5 fF that the schematic estimated, and the extracted core ran at 2.77 GHz at typical in core_alone (`doc/layout.md`). A 2 x 2 ring with each stage's buffers beside it brought the wiring down to about 20 fF a node. Half of that sits inside the delay cell, mostly the pull-up's drain strips beside its source strips, and does not shrink with the floorplan. With the same bench current the extracted core runs at 3.42 GHz where the schematic without wire loads runs at 4.05 GHz, so the trim needs PVT 21 instead of 13 at typical, and the slow process no longer reaches 4.00 GHz at 1.2 V. This is not fixed. The delay cell needs its own transistor drawing, and the buffer gates need less parasitic, because the 30 fF input capacitor passes their load on to the ring.
+The first drawing of the core, a row of stages over a shielded 48 um bus, put 42 to 45 fF of wiring on every ring node against the 5 fF that the schematic estimated, and the extracted core ran at 2.77 GHz at typical in core_alone (`doc/layout.md`). A 2 x 2 ring with each stage's buffers beside it brought the wiring down to about 20 fF a node. Half of that sits inside the delay cell, mostly the pull-up's drain strips beside its source strips, and does not shrink with the floorplan. With the same bench current the extracted core runs at 3.42 GHz where the schematic without wire loads runs at 4.05 GHz, so the trim needs PVT 20 instead of 13 at typical (PVT 21 before the inp side of the buffer was cut to a quarter), and the slow process no longer reaches 4.00 GHz at 1.2 V. This is not fixed. The delay cell needs its own transistor drawing, and the buffer gates need less parasitic, because the 30 fF input capacitor passes their load on to the ring.
 
 ## Phase skew of the drawn core
 
@@ -126,5 +133,8 @@ The 2 x 2 drawing first gave 3.8 to 4.5 degrees of worst adjacent-phase error at
 
 ## Buffers on the extracted core at the slow corners
 
-At slow_hot the selected output of the extracted core swings only down to 0.16 to 0.32 V, above the 0.108 V full-swing level, at 2.4 to 3.0 GHz (core_alone and macro, extracted). The buffer's own wiring slows its stages, and on the schematic it had only 12 mV of margin there. This is not fixed, and it is listed in `signoff/pending` under the rows that it breaks.
+At slow_hot the selected output of the extracted core swings only down to 0.16 to 0.32 V, above the 0.108 V full-swing level, at 2.4 to 3.0 GHz (core_alone and macro, extracted). On the schematic it had only 12 mV of margin there. A run of core_alone at slow_cold with every wiring capacitance on buffer-internal nets removed from the extracted netlist swings full, so the buffer's own wiring is the cause (bn and bp carry about 10 fF each). Attempts 47 to 51 of `doc/buffer.md` resized the inn chain on the extracted core. A stronger chain brings back the swing at slow_cold in core_alone at 2.4 GHz, but in the macro at the 3.1 to 3.2 GHz of the highest code the duty at slow_cold and slow_hot moves 15 % apart, so one of them always misses a level. This is not fixed, and it is listed in `signoff/pending` under the rows that it breaks.
 
+## Operating point of the extracted core at slow_cold
+
+At ss and 0 C ngspice found no operating point for the extracted core. Gmin and source stepping failed, and the transient operating point then ran until the bench's time limit, so core_alone, the start-up bench and the range bench gave no figure there. A first guess by `.nodeset` of the parked pattern helped only in some runs, and removing a capacitor that has no effect at DC was enough to lose it again. A running ring has no stable operating point, and each stage's latch gives Newton's method several to choose from. The benches now hold the eight ring nodes with `.ic` while the operating point is found and let them go when the transient starts. The macro benches hold the parked pattern, and the first run of the start-up bench holds every node at VDD, which is where a long idle leaves them (operating point with the footer off and the park unable to act). With this the operating point is found at slow_cold in core_alone and in both runs of the start-up bench (`signoff sim` at slow_cold, extracted), and the runs there now end with a figure or a measured miss instead of a time-out.

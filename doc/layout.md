@@ -36,10 +36,10 @@ The buffer is drawn from `circuit/buffer.spice`. Every MOS is 0.13 um long.
 | Group | Devices |
 |---|---|
 | Input coupling | xccp, xccn (cap_cmim, 4.4 um by 4.4 um) |
-| Self-biased inverters | xm1pp, xm1np (PMOS 3 u), xm1pn, xm1nn (NMOS 1.5 u), xrbp, xrbn (rhigh, 0.5 um by 3.5 um) |
+| Self-biased inverters | xm1np (PMOS 3 u), xm1nn (NMOS 1.5 u), xm1pp (PMOS 0.75 u), xm1pn (NMOS 0.375 u), xrbp, xrbn (rhigh, 0.5 um by 3.5 um) |
 | Latch | xmlpp, xmlnp (PMOS 0.3 u), xmlpn, xmlnn (NMOS 0.15 u) |
 | Enable | xmhead (PMOS 8 u, ng=2, half of it drawn in each side), xmparkp, xmparkn (NMOS 0.3 u) |
-| Predrivers | xm2pp, xm2np (PMOS 2 u), xm2pn, xm2nn (NMOS 1.5 u) |
+| Predrivers | xm2np (PMOS 2 u), xm2nn (NMOS 1.5 u), xm2pp (PMOS 1 u), xm2pn (NMOS 0.75 u) |
 | Driver | xm3p (PMOS 4 u, ng=2), xm3n (NMOS 3 u, ng=2) |
 | Dummy driver | xm3dp (PMOS 1 u), xm3dn (NMOS 0.75 u), xcdum (cap_cmim, 1.3 um by 1.3 um) |
 
@@ -51,16 +51,16 @@ The buffer is drawn from `circuit/buffer.spice`. Every MOS is 0.13 um long.
 
 ## Results
 
-From `signoff run -j 2 signoff/core.toml --only drc,lvs,pex` on the layout described above.
+From `signoff run signoff/core.toml` on the layout described above, in a scratch copy of the tree with the buffer of attempt 47 (`doc/buffer.md`).
 
 | Check | Result |
 |---|---|
 | drc (kit KLayout deck) | PASS, no violation |
 | lvs (Magic and Netgen) | PASS, 241 devices and 15 ports match |
-| pex | PASS, core.wiring_fF = 522.8 |
+| pex | PASS, core.wiring_fF = 518.0 |
 | core.area_um2 | 7548.8 |
 
-Extracted wiring capacitance of each ring node, in phase order, from the same extraction (fF):
+Extracted wiring capacitance of each ring node, in phase order, from the same extraction (fF). The totals are those of the extraction before the buffer's inp side was cut to a quarter, to 0.1 fF:
 
 | Node | Total | To VSS | To other ring nodes | To VR | To VRN |
 |---|---|---|---|---|---|
@@ -83,8 +83,11 @@ Core_alone at typical on the extracted layout:
 | 2.5 mA ideal source with 5 kohm | this one | 3.57 | 1.006 | 49.5 | 0.84 |
 | PMOS mirror, 320 uA reference | previous | 3.33 | 0.988 | 48.8 | 4.5 |
 | PMOS mirror, 320 uA reference | this one | 3.42 | 0.988 | 49.2 | 0.96 |
+| PMOS mirror, 320 uA reference | this one, inp side of the buffer at a quarter | 3.45 | 0.987 | 48.6 | 1.07 |
 
 The first two rows come from the core_alone deck as it stood with an ideal 2.5 mA source (1.6 ns select windows), run with ngspice on copies of `build/signoff/core.sim.core_alone` that take each extracted netlist. The last row is `signoff sim signoff/core.toml core_alone --corner typical` with the committed deck (PMOS mirror, 2 ns windows), and the row above it is the same run folder with the previous extracted netlist. The same command at fast_cold gives 4.18 GHz, VR 0.968 V, 47.8 % worst duty and 0.93 degrees. At slow_hot the outputs still do not swing full, and at slow_cold the operating point failed and the transient start had not finished after 12 minutes, so neither gives a phase error.
+
+The last row is from the `signoff run signoff/core.toml` above, with the buffer of attempt 47 and the ring held by `.ic` while the operating point is found (`doc/failures.md`). The same run gives 4.20 GHz, 47.3 % and 1.16 degrees at fast_cold and 4.27 GHz, 47.1 % and 1.31 degrees at fast_hot. At the slow corners the operating point is now found, but the selected outputs do not swing full. At slow_hot (2.51 GHz) their low level stays at 0.04 to 0.16 V with 61 to 63 % duty, and at slow_cold (2.47 GHz) at 0.16 to 0.44 V with 76 to 83 % duty.
 
 ## Phase skew
 
