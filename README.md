@@ -66,7 +66,7 @@ The project needs the `signoff` command of this machine (`signoff help`), with n
 
 `make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. At typical every row of the macro bench is met on the extracted core (4.001 GHz, 1.58 degrees, 50.8 % duty, 7.72 mW), so `make` ends with status 0 after about five minutes, while the other corners still miss rows (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list.
 
-`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 44 minutes (2,643 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` on the extracted core takes most of it.
+`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 42 minutes (2,521 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` on the extracted core takes most of it.
 
 ## Layout of the repository
 
