@@ -12,10 +12,16 @@ macro: layout
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/core.py
 
+# The configurations run side by side, each into its own log, which is printed when both are done.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: layout
 	$(PYTHON) -m pytest -q tests
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || exit 1; done
+	mkdir -p build/runs
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		(signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status) & done; wait
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		cat build/runs/$$name.log; test "$$(cat build/runs/$$name.status)" = 0 || status=1; done; exit $$status
 
 tables:
 	cd sizing && $(PYTHON) gmid.py && $(PYTHON) inverter_delay.py && $(PYTHON) bank_dc.py && $(PYTHON) ring_sweep.py

@@ -18,7 +18,7 @@ xsink mux_out vdd 0 mux_sink
 .include benches/mux_load.spice
 
 .control
-option gear reltol=1e-4
+option reltol=1e-4 klu
 tran 1p 20n 0 5p
 meas tran out_top max v(out) from=10n to=20n
 meas tran out_bottom min v(out) from=10n to=20n

@@ -34,8 +34,22 @@ xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vr vrn park parkb enb vdd 0 core
 .ic v(xdut.p0)=0 v(xdut.n1)=0 v(xdut.p2)=0 v(xdut.n3)=0
 .ic v(xdut.n0)={vdd} v(xdut.p1)={vdd} v(xdut.n2)={vdd} v(xdut.p3)={vdd}
 
+* BUFFER STARTING STATE
+* The buffer gates are held near their trip point too, because Newton's method also fails on the
+* buffers' self-biased inverters there. The names are the extracted core's, and ngspice ignores
+* them with a warning on a schematic core.
+.param gate_start={0.4*vdd}
+.ic v(xdut.xb0_gp)={gate_start} v(xdut.xb0_gn)={gate_start}
+.ic v(xdut.xb1_gp)={gate_start} v(xdut.xb1_gn)={gate_start}
+.ic v(xdut.xb2_gp)={gate_start} v(xdut.xb2_gn)={gate_start}
+.ic v(xdut.xb3_gp)={gate_start} v(xdut.xb3_gn)={gate_start}
+.ic v(xdut.xb4_gp)={gate_start} v(xdut.xb4_gn)={gate_start}
+.ic v(xdut.xb5_gp)={gate_start} v(xdut.xb5_gn)={gate_start}
+.ic v(xdut.xb6_gp)={gate_start} v(xdut.xb6_gn)={gate_start}
+.ic v(xdut.xb7_gp)={gate_start} v(xdut.xb7_gn)={gate_start}
+
 .control
-option gear reltol=1e-4
+option reltol=1e-4 klu
 set wr_singlescale
 set wr_vecnames
 save xdut.p0 vdd vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7

@@ -4,7 +4,7 @@ BUTRO untrimmed range, every trim bit low and then every bit high
 .param pvt_code=0 acq_code=0
 .param sel_start=0 sel_window=1
 .param supply={vdd}
-.param ring_low=0
+.param ring_low=0 gate_start={0.4*vdd}
 .include benches/harness.spice
 .include benches/phase_mux.spice
 
@@ -13,7 +13,7 @@ ven en_s 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 0.3n 0 0.33n {vdd})
 ren en_s en 500
 
 .control
-option gear reltol=1e-4
+option reltol=1e-4 klu
 set wr_singlescale
 set wr_vecnames
 save vdd ph0 xdut.vr xdut.vrn

@@ -351,18 +351,24 @@ def delay_cell(kit, dummy=False):
 
 
 # BUFFER
-# Two halves side by side, the P side (gp, bp, cp, dum) on the left and the N side (gn, bn, cn, out)
-# mirrored on the right. The input capacitors sit at the lower edge, which faces the ring, and the
-# output, the enable and a VSS line for the dummy load leave at the upper edge.
+# Two halves side by side, the P side (gp, bp, cp) on the left and the N side (gn, bn, cn, out)
+# mirrored on the right. Each half stacks four rows over the input capacitor at the lower edge, which
+# faces the ring: the input NMOS row with the predriver beside it, then the matching PMOS row, then
+# the enable header with the driver PMOS and the driver NMOS, which only the N side has. Inverter and
+# predriver share one short b lane, and the output and the enable leave at the upper edge.
 BUFFER_WIDTH, BUFFER_HEIGHT, HALF_WIDTH = 12.0, 19.0, 6.0
-BUF_RAIL = {"vss": 4.6, "vdd": 11.4, "vddi": 16.2, "tie": 17.2}
-LANE = {"g": 1.0, "c": 1.7, "latch": 3.0, "out": 3.6, "b": 4.4, "enb": 5.2}
+BUF_RAIL = {"vss": 4.6, "vddi": 9.4, "vdd": 10.3, "tie": 16.4}
+LANE = {"enb": 0.3, "g": 2.205, "b": 3.505, "c": 4.4, "out": 5.0}
+COLUMN_X = (0.5, 1.8, 3.1)  # device columns of the inner rows
 CAP_Y = 0.6  # input capacitor, lower edge of its MIM
+LEG_Y = (0.35, 1.2)  # contact rows of the two resistor legs
 PLATE_Y = CAP_Y + 0.31  # lower edge of its top plate
-DUM_CAP = (2.9, 13.0)
-LATCH_Y = {"p": 8.8, "n": 9.4}  # bp to the N side's latch gates, bn to the P side's
-ENB_Y, OUT_TOP = 18.0, 18.8
-NA_TOP, NA_DRAIN = 3.9, 3.8
+ROW_A_TOP, ROW_B_BOTTOM, ROW_C_BOTTOM, ROW_D_BOTTOM = 3.9, 5.8, 10.9, 14.3
+BUF_GATE_Y = {"a": 2.0, "a_short": 3.2, "b": 5.4, "c": 13.3, "d": 13.9}
+BUF_DRAIN_Y = {"a_b": 3.82, "a_c": 3.25, "b_b": 6.0, "b_c": 6.6, "c_out": 11.2, "d_out": 14.5}
+NWELL_Y = (5.3, 13.6)
+VDDI_GAP = (2.9, 3.6)  # the predriver PMOS source passes here to VDD
+ENB_Y, OUT_TOP = 17.2, 18.8
 
 
 def buffer(kit):
@@ -371,151 +377,157 @@ def buffer(kit):
 
     def half(side, dummy=False):
         cell = gdstk.Cell("buffer_dummy_half" if dummy else f"buffer_{side}")
-        driver = "3d" if side == "p" else "3"
+        drive = side == "n"
 
-        def mos(name, x, y, flip=False, drain_even=False, gate_gap=0.4, **override):
+        def mos(name, x, gate_y, bottom=None, top=None, drain_even=False, **override):
             params = {**spec[name], **override}
             kind = "nmos" if "nmos" in params["model"] else "pmos"
             device = kit.device(kind, w=params["w"], l=params["l"], ng=params.get("ng", "1"))
-            if flip:
-                y -= device.top - device.bottom
-            return Placed(cell, device, x, y, flip, drain_even, gate_gap)
+            height = device.top - device.bottom
+            bottom = top - height if bottom is None else bottom
+            flip = gate_y < bottom
+            gap = bottom - gate_y if flip else gate_y - bottom - height
+            return Placed(cell, device, x, bottom, flip, drain_even, gap)
 
         head = spec["xmhead"]
+        col = COLUMN_X
         rows = {
-            "na": [mos(f"xm1{side}n", 0.5, NA_TOP, flip=True),
-                   mos(f"xml{side}n", 1.9, NA_TOP, flip=True, drain_even=True, gate_gap=0.6),
-                   mos(f"xmpark{side}", 3.3, NA_TOP, flip=True, drain_even=True)],
-            "nb": [mos(f"xm2{side}n", 0.5, 5.2), mos(f"xm{driver}n", 2.0, 5.2)],
-            "pa": [mos(f"xm2{side}p", 0.5, 10.6, flip=True), mos(f"xm{driver}p", 2.0, 10.6, flip=True)],
+            "a": [mos(f"xmpark{side}", col[0], BUF_GATE_Y["a_short"], top=ROW_A_TOP, drain_even=True),
+                  mos(f"xm1{side}n", col[1], BUF_GATE_Y["a"], top=ROW_A_TOP),
+                  mos(f"xm2{side}n", col[2], BUF_GATE_Y["a"], top=ROW_A_TOP)],
+            "b": [mos(f"xm1{side}p", col[1], BUF_GATE_Y["b"], bottom=ROW_B_BOTTOM),
+                  mos(f"xm2{side}p", col[2], BUF_GATE_Y["b"], bottom=ROW_B_BOTTOM)],
             # Each half draws half of the enable header, so both halves load vddi alike.
-            "pb": [mos(f"xm1{side}p", 0.5, 15.6, flip=True), mos(f"xml{side}p", 2.0, 15.6, flip=True),
-                   mos("xmhead", 3.9, 15.6, flip=True, w=f"{float(head['w'].rstrip('u')) / 2:g}u")],
+            "c": [mos("xmhead", col[0], BUF_GATE_Y["c"], bottom=ROW_C_BOTTOM, w=f"{float(head['w'].rstrip('u')) / 2:g}u")],
+            "d": [],
         }
-        resistor = kit.device("rhigh", w=spec[f"xrb{side}"]["w"], l=spec[f"xrb{side}"]["l"])
-        cell.add(gdstk.Reference(resistor.name, (5.01, 0.5), rotation=PI / 2))
+        if drive:
+            rows["c"].append(mos("xm3p", col[2], BUF_GATE_Y["c"], bottom=ROW_C_BOTTOM))
+            rows["d"].append(mos("xm3n", col[2], BUF_GATE_Y["d"], bottom=ROW_D_BOTTOM))
+        # The two legs of the bias resistor lie under the input capacitor, joined at their right ends.
+        for leg, y in zip((1, 2), LEG_Y[::-1]):
+            resistor = kit.device("rhigh", w=spec[f"xrb{side}{leg}"]["w"], l=spec[f"xrb{side}{leg}"]["l"])
+            cell.add(gdstk.Reference(resistor.name, (5.01, y - 0.25), rotation=PI / 2))
         ends = (1.23, 5.29)
 
         # RAILS
-        box(cell, ACTIV, 0.3, BUF_RAIL["vss"] - 0.2, HALF_WIDTH - 0.3, BUF_RAIL["vss"] + 0.2)
-        box(cell, PSD, 0.27, BUF_RAIL["vss"] - 0.23, HALF_WIDTH - 0.27, BUF_RAIL["vss"] + 0.23)
+        # vddi stops short of the outer edge, so it never joins the neighbouring buffer's.
+        for rail in ("vss", "tie"):
+            box(cell, ACTIV, 0.3, BUF_RAIL[rail] - 0.2, HALF_WIDTH - 0.3, BUF_RAIL[rail] + 0.2)
+            box(cell, PSD, 0.27, BUF_RAIL[rail] - 0.23, HALF_WIDTH - 0.27, BUF_RAIL[rail] + 0.23)
         box(cell, ACTIV, 0.3, BUF_RAIL["vdd"] - 0.2, HALF_WIDTH - 0.3, BUF_RAIL["vdd"] + 0.2)
         for x in [0.45 + 0.5 * index for index in range(11)]:
-            for y in (BUF_RAIL["vss"], BUF_RAIL["vdd"]):
-                box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+            for rail in ("vss", "vdd", "tie"):
+                box(cell, CONT, x - 0.08, BUF_RAIL[rail] - 0.08, x + 0.08, BUF_RAIL[rail] + 0.08)
         for rail in ("vss", "vdd"):
             box(cell, METAL[1], 0, BUF_RAIL[rail] - 0.35, HALF_WIDTH, BUF_RAIL[rail] + 0.35)
-        box(cell, METAL[1], 0.45, BUF_RAIL["vddi"] - 0.3, HALF_WIDTH, BUF_RAIL["vddi"] + 0.3)
+        gap = VDDI_GAP if not dummy else (HALF_WIDTH, HALF_WIDTH)
+        box(cell, METAL[1], 0.45, BUF_RAIL["vddi"] - 0.3, gap[0], BUF_RAIL["vddi"] + 0.3)
+        box(cell, METAL[1], gap[1], BUF_RAIL["vddi"] - 0.3, HALF_WIDTH, BUF_RAIL["vddi"] + 0.3)
         box(cell, METAL[1], 0, BUF_RAIL["tie"] - 0.3, HALF_WIDTH, BUF_RAIL["tie"] + 0.3)
         box(cell, METAL[2], 0, ENB_Y - 0.2, HALF_WIDTH, ENB_Y + 0.2)
-        box(cell, NWELL, 0, 7.6, HALF_WIDTH, BUF_RAIL["vddi"])
+        box(cell, NWELL, 0, NWELL_Y[0], HALF_WIDTH, NWELL_Y[1])
+        # One pSD over the inner PMOS row, whose devices stand closer than the pSD spacing.
+        box(cell, PSD, 0, ROW_B_BOTTOM - 0.3, HALF_WIDTH, ROW_B_BOTTOM + 3.3)
 
-        rails = ((rows["na"] + rows["nb"], "vss"), (rows["pa"], "vdd"), (rows["pb"], "vddi"))
+        park, m1n, m2n = rows["a"]
+        m1p, m2p = rows["b"]
+        header = rows["c"][0]
         if dummy:
-            for group, rail in rails:
+            for group, rail in ((rows["a"], "vss"), (rows["b"], "vddi"), (rows["c"], "vdd")):
                 for placed in group:
                     placed.tied(BUF_RAIL[rail])
             for x in ends:
-                stack(cell, x, 0.75, 1, 2)
-            hwire(cell, 2, ends[0], ends[1], 0.75)
-            vwire(cell, 2, ends[0], 0.75, BUF_RAIL["vss"])
+                for y in LEG_Y:
+                    stack(cell, x, y, 1, 2)
+                vwire(cell, 2, x, LEG_Y[0], LEG_Y[1])
+            hwire(cell, 2, ends[0], ends[1], LEG_Y[0])
+            vwire(cell, 2, ends[0], LEG_Y[1], BUF_RAIL["vss"])
             stack(cell, ends[0], BUF_RAIL["vss"], 1, 2)
-            vwire(cell, 2, HALF_WIDTH - 0.3, BUF_RAIL["vdd"], BUF_RAIL["vddi"])
-            for y in (BUF_RAIL["vdd"], BUF_RAIL["vddi"]):
+            vwire(cell, 2, HALF_WIDTH - 0.3, BUF_RAIL["vddi"], BUF_RAIL["vdd"])
+            for y in (BUF_RAIL["vddi"], BUF_RAIL["vdd"]):
                 stack(cell, HALF_WIDTH - 0.3, y, 1, 2)
             return cell
 
-        m1n, mln, mpark = rows["na"]
-        m2n, m3n = rows["nb"]
-        m2p, m3p = rows["pa"]
-        m1p, mlp, header = rows["pb"]
-        for group, rail in rails:
-            for placed in group:
-                placed.source_ends(BUF_RAIL[rail])
+        for placed in rows["a"]:
+            placed.source_ends(BUF_RAIL["vss"])
+        m1p.source_ends(BUF_RAIL["vddi"])
+        for placed in (m2p, *rows["c"]):
+            placed.source_ends(BUF_RAIL["vdd"])
+        for placed in rows["d"]:
+            placed.source_ends(BUF_RAIL["tie"])
 
-        # INPUT CAPACITOR
+        # INPUT CAPACITOR AND BIAS RESISTOR
         cap = kit.device("cmim", w=spec[f"xcc{side}"]["w"], l=spec[f"xcc{side}"]["l"])
         cell.add(gdstk.Reference(cap.name, (0.8, CAP_Y)))
         stack(cell, LANE["g"], 0.75, 3, 5)
+        stack(cell, LANE["g"], LEG_Y[0], 1, 3)
+        box(cell, METAL[3], LANE["g"] - PAD / 2, LEG_Y[0], LANE["g"] + PAD / 2, 0.75)
+        hwire(cell, 1, ends[0], LANE["g"], LEG_Y[0])
+        vwire(cell, 1, ends[1], LEG_Y[0], LEG_Y[1])
+        hwire(cell, 1, ends[0], LANE["b"], LEG_Y[1])
+        stack(cell, LANE["b"], LEG_Y[1], 1, 3)
 
-        # INPUT INVERTER AND BIAS RESISTOR
-        hwire(cell, 1, ends[0], LANE["g"], 0.75)
-        stack(cell, LANE["g"], 0.75, 1, 3)
-        m1n.gate_bar(reach=[LANE["g"]])
-        stack(cell, LANE["g"], m1n.gate_y, 1, 3)
-        m1p.gate_bar(reach=[LANE["g"]])
-        stack(cell, LANE["g"], m1p.gate_y, 1, 3)
-        vwire(cell, 3, LANE["g"], 0.75, m1p.gate_y)
-        hwire(cell, 1, ends[1], LANE["b"], 0.75)
-        stack(cell, LANE["b"], 0.75, 1, 3)
-        for placed in (m1n, mln, mpark):
-            placed.drain_bar(NA_DRAIN, reach=[LANE["b"]])
-        stack(cell, LANE["b"], NA_DRAIN, 2, 3)
-        for placed in (m1p, mlp):
-            placed.drain_bar(15.45, reach=[LANE["b"]])
-        stack(cell, LANE["b"], 15.45, 2, 3)
+        # INPUT INVERTER
+        for placed in (m1n, m1p):
+            placed.gate_bar(reach=[LANE["g"]])
+            stack(cell, LANE["g"], placed.gate_y, 1, 3)
+        vwire(cell, 3, LANE["g"], LEG_Y[0], BUF_GATE_Y["b"])
+
+        # b NODE
+        for placed in (park, m1n):
+            placed.drain_bar(BUF_DRAIN_Y["a_b"], reach=[LANE["b"]])
+        m1p.drain_bar(BUF_DRAIN_Y["b_b"], reach=[LANE["b"]])
+        for y in (BUF_DRAIN_Y["a_b"], BUF_DRAIN_Y["b_b"]):
+            stack(cell, LANE["b"], y, 2, 3)
+        for placed in (m2n, m2p):
+            placed.gate_bar(reach=[LANE["b"]])
+            stack(cell, LANE["b"], placed.gate_y, 1, 3)
+        vwire(cell, 3, LANE["b"], LEG_Y[1], BUF_DRAIN_Y["b_b"])
 
         # PREDRIVER
-        m2n.gate_bar()
-        m2p.gate_bar()
-        vwire(cell, 1, m2n.gates[0], m2n.gate_y, m2p.gate_y)
-        stack(cell, m2n.gates[0], 7.65, 1, 2)
-        hwire(cell, 2, m2n.gates[0], LANE["b"], 7.65)
-        stack(cell, LANE["b"], 7.65, 2, 3)
-        vwire(cell, 3, LANE["b"], 0.75, 15.45)
-        for placed in (m2n, m2p):
-            placed.drain_bar(5.6 if placed is m2n else 10.1, reach=[LANE["c"]])
-        for placed in (m3n, m3p):
-            placed.gate_bar(reach=[LANE["c"]])
-            stack(cell, LANE["c"], placed.gate_y, 1, 3)
-            placed.drain_bar(5.6 if placed is m3n else 10.1, reach=[LANE["out"]])
-        for y in (5.6, 10.1):
+        # The predriver PMOS takes VDD, not vddi, so its source strip runs up through a gap in the vddi
+        # rail, which a Metal2 bridge closes.
+        bridge = (VDDI_GAP[0] - 0.2, VDDI_GAP[1] + 0.2)
+        for x in bridge:
+            stack(cell, x, BUF_RAIL["vddi"], 1, 2)
+        hwire(cell, 2, *bridge, BUF_RAIL["vddi"])
+        m2n.drain_bar(BUF_DRAIN_Y["a_c"], reach=[LANE["c"]])
+        m2p.drain_bar(BUF_DRAIN_Y["b_c"], reach=[LANE["c"]])
+        for y in (BUF_DRAIN_Y["a_c"], BUF_DRAIN_Y["b_c"]):
             stack(cell, LANE["c"], y, 2, 3)
-            stack(cell, LANE["out"], y, 2, 3)
-        vwire(cell, 3, LANE["c"], 5.6, 10.1)
-        vwire(cell, 3, LANE["out"], 5.6, 10.1)
 
-        # LATCH GATES
-        mln.gate_bar(reach=[LANE["latch"]])
-        stack(cell, LANE["latch"], mln.gate_y, 1, 3)
-        mlp.gate_bar(reach=[LANE["latch"]])
-        stack(cell, LANE["latch"], mlp.gate_y, 1, 3)
-        vwire(cell, 3, LANE["latch"], mln.gate_y, mlp.gate_y)
+        # DRIVER
+        if not drive:
+            vwire(cell, 3, LANE["c"], BUF_DRAIN_Y["a_c"], BUF_DRAIN_Y["b_c"])
+        else:
+            m3p, m3n = rows["c"][1], rows["d"][0]
+            for placed in (m3p, m3n):
+                placed.gate_bar(reach=[LANE["c"]])
+                stack(cell, LANE["c"], placed.gate_y, 1, 3)
+            vwire(cell, 3, LANE["c"], BUF_DRAIN_Y["a_c"], BUF_GATE_Y["d"])
+            m3p.drain_bar(BUF_DRAIN_Y["c_out"], reach=[LANE["out"]])
+            m3n.drain_bar(BUF_DRAIN_Y["d_out"], reach=[LANE["out"]])
+            for y in (BUF_DRAIN_Y["c_out"], BUF_DRAIN_Y["d_out"]):
+                stack(cell, LANE["out"], y, 2, 3)
+            vwire(cell, 3, LANE["out"], BUF_DRAIN_Y["c_out"], OUT_TOP)
 
         # ENABLE
-        mpark.gate_bar(reach=[LANE["enb"]])
-        stack(cell, LANE["enb"], mpark.gate_y, 1, 3)
-        header.gate_bar(reach=[LANE["enb"]])
-        stack(cell, LANE["enb"], header.gate_y, 1, 3)
-        vwire(cell, 3, LANE["enb"], mpark.gate_y, ENB_Y)
+        for placed in (park, header):
+            placed.gate_bar(reach=[LANE["enb"]])
+            stack(cell, LANE["enb"], placed.gate_y, 1, 3)
+        vwire(cell, 3, LANE["enb"], park.gate_y, ENB_Y)
         stack(cell, LANE["enb"], ENB_Y, 2, 3)
-        for y in (14.6, BUF_RAIL["vdd"]):
-            stack(cell, header.drains[0], y, 1, 2)
-        vwire(cell, 2, header.drains[0], BUF_RAIL["vdd"], 14.6)
+        for x in header.drains:
+            for y in (BUF_RAIL["vddi"], header.bottom + 0.2):
+                stack(cell, x, y, 1, 2)
+            vwire(cell, 2, x, BUF_RAIL["vddi"], header.bottom + 0.2)
         return cell
 
     p_half, n_half, dummy = half("p"), half("n"), half("p", dummy=True)
     cell = gdstk.Cell("buffer")
     cell.add(gdstk.Reference(p_half), gdstk.Reference(n_half, (BUFFER_WIDTH, 0), rotation=PI, x_reflection=True))
 
-    # LATCH CROSSING
-    # bp and bn cross the centre line on Metal2 with equal lengths.
-    for start, end, y in ((LANE["b"], BUFFER_WIDTH - LANE["latch"], LATCH_Y["p"]),
-                          (BUFFER_WIDTH - LANE["b"], LANE["latch"], LATCH_Y["n"])):
-        stack(cell, start, y, 2, 3)
-        stack(cell, end, y, 2, 3)
-        hwire(cell, 2, start, end, y)
-
-    # OUTPUT
-    vwire(cell, 3, BUFFER_WIDTH - LANE["out"], 10.1, OUT_TOP)
-
-    # DUMMY LOAD CAPACITOR OF CP
-    size = spec["xcdum"]
-    dummy_cap = kit.device("cmim", w=size["w"], l=size["l"])
-    cell.add(gdstk.Reference(dummy_cap.name, DUM_CAP))
-    landing(cell, LANE["out"], 10.1, DUM_CAP[1] + 0.65)
-    box(cell, METAL[5], LANE["latch"] - 0.2, DUM_CAP[1], LANE["latch"] + 0.2, BUF_RAIL["tie"])
-    stack(cell, LANE["latch"], BUF_RAIL["tie"], 1, 5)
     return cell, dummy, (p_half, n_half)
 
 

@@ -12,25 +12,24 @@ Each of the eight phases has its own buffer (`circuit/buffer.spice`), which turn
 | enb | in | enable, active low on VDD levels |
 | vdd, vss | supply | |
 
-Both inputs are AC-coupled through a 30 fF cap_cmim into an inverter that a 10 kohm rhigh from its own output holds at its trip point. The coupling node settles with a time constant near 0.35 ns, and the high-pass corner stays below 0.5 GHz. The top plate (PLUS) faces the ring, because the bottom plate carries the larger parasitic to substrate. The kit model has no plate parasitic, so this choice only shows up after extraction.
+Both inputs are AC-coupled through a 30 fF cap_cmim into an inverter that a 20 kohm rhigh from its own output holds at its trip point. The resistor is drawn as two 10 kohm legs in series, because one leg of that length does not fit under the input capacitor. The coupling node settles with a time constant near 0.7 ns, and the high-pass corner stays below 0.25 GHz. The top plate (PLUS) faces the ring, because the bottom plate carries the larger parasitic to substrate. The kit model has no plate parasitic, so this choice only shows up after extraction.
 
-A weak cross-coupled latch between the two first-stage outputs keeps them complementary. Each side then has a predriver. The inn side drives the output driver, so PHk has the polarity of inp after three inversions. The inp side only steers the latch, so its inverter is a quarter and its predriver half of the inn side's, and its predriver drives a quarter-size dummy driver into 2.5 fF. Every ring node carries one inp and one inn input, so the eight nodes still see one load.
+Only the inn side drives the output, through a predriver and the driver, so PHk has the polarity of inp after three inversions. The inp side keeps its inverter at a quarter of the inn side's and a predriver that drives nothing, so that bp is loaded as bn is and every ring node carries one inp and one inn input. The eight nodes therefore see one load. The first stages have no latch between them (attempt 60).
 
-While enb is high, a PMOS header cuts the supply of the self-biased inverters and the latch, and two NMOS pull the first-stage outputs low. `out` is then parked low and the buffer draws about 1 uA of leakage.
+While enb is high, a PMOS header cuts the supply of the self-biased inverters, and two NMOS pull the first-stage outputs low. `out` is then parked low and the buffer draws about 1 uA of leakage.
 
 ## Sizes
 
 | Stage | NMOS | PMOS | Note |
 |---|---|---|---|
 | Input inverter, inn side | 1.5 u | 3 u | ring load near 5 fF |
-| Input inverter, inp side | 0.375 u | 0.75 u | a quarter, steers the latch only |
-| Latch | 0.15 u | 0.3 u | weak |
-| Predriver, inn side | 1.5 u | 2 u | |
-| Predriver, inp side | 0.75 u | 1 u | half |
-| Driver | 3 u | 4 u | ng=2 |
-| Dummy driver | 0.75 u | 1 u | into 2.5 fF |
+| Input inverter, inp side | 0.375 u | 0.75 u | a quarter, load only |
+| Predriver, inn side | 2 u, ng=2 | 3 u | |
+| Predriver, inp side | 0.75 u | 1 u | drives nothing |
+| Driver | 3 u, ng=2 | 5 u, ng=3 | |
 | Header | | 8 u | ng=2 |
 | Park pull-downs | 0.3 u | | |
+| Bias resistor | | | rhigh, two legs of 0.5 um by 3.5 um |
 
 Every length is 0.13 um.
 
@@ -40,21 +39,21 @@ Every length is 0.13 um.
 
 | Case | VR (V) | Duty sel / unsel (%) | Low / high, sel (% VDD) | Delay rise / fall (ps) | Shift rise / fall (ps) | I sel / unsel (mA) | Enable to full swing (ns) |
 |---|---|---|---|---|---|---|---|
-| typical | 0.96 | 49.5 / 51.4 | 3.9 / 92.6 | 113 / 112 | 1.1 / -3.6 | 0.38 / 0.32 | 0.32 |
-| slow_hot | 1.00 | 53.0 / 52.9 | 7.0 / 91.4 | 151 / 160 | -5.8 / -5.5 | 0.21 / 0.19 | 1.17 |
-| slow_cold | 1.00 | 54.0 / 53.5 | 6.8 / 92.1 | 155 / 167 | -6.7 / -5.2 | 0.21 / 0.19 | 1.17 |
-| slow_hot at 4 GHz | 1.00 | 67.3 / 58.6 | 30.3 / 94.0 | 126 / 170 | -15.4 / 6.3 | 0.19 / 0.19 | never |
-| slow_cold at 4 GHz | 1.00 | 75.5 / 63.8 | 41.5 / 96.3 | 124 / 187 | -17.5 / 11.8 | 0.17 / 0.17 | never |
-| fast_cold | 0.60 | 50.4 / 51.3 | 1.0 / 96.5 | 93 / 94 | 3.8 / 1.5 | 0.53 / 0.40 | 0.08 |
-| fast_hot | 0.60 | 50.5 / 51.3 | 2.6 / 95.3 | 89 / 91 | 3.5 / 1.4 | 0.54 / 0.42 | 0.09 |
-| fast_cold at 4.4 GHz | 0.60 | 50.8 / 51.8 | 2.6 / 94.9 | 93 / 95 | 3.0 / 0.7 | 0.55 / 0.42 | 0.08 |
-| fast_hot at 4.4 GHz | 0.75 | 50.2 / 51.2 | 3.2 / 94.4 | 85 / 86 | 2.6 / 0.5 | 0.57 / 0.45 | 0.08 |
-| typical, VR 0.6 V | 0.60 | 59.3 / 58.0 | 9.7 / 93.3 | 114 / 138 | -3.7 / -0.6 | 0.31 / 0.27 | 1.63 |
-| typical, VR 1.0 V | 1.00 | 49.2 / 51.1 | 3.7 / 92.6 | 112 / 110 | 1.2 / -3.6 | 0.39 / 0.32 | 0.34 |
-| typical at 3.5 GHz | 0.96 | 48.8 / 50.6 | 2.4 / 93.8 | 115 / 112 | 3.0 / -2.4 | 0.37 / 0.30 | 0.18 |
-| typical at 4.5 GHz | 0.96 | 51.3 / 52.7 | 5.3 / 91.8 | 108 / 111 | -0.7 / -3.9 | 0.39 / 0.33 | 0.47 |
+| typical | 0.96 | 49.0 / 50.3 | 2.9 / 95.3 | 109 / 106 | 0.9 / -2.4 | 0.36 / 0.28 | 0.12 |
+| slow_hot | 1.00 | 47.9 / 49.5 | 4.0 / 93.4 | 152 / 146 | -2.0 / -6.7 | 0.23 / 0.20 | 0.85 |
+| slow_cold | 1.00 | 47.7 / 49.5 | 3.7 / 93.6 | 158 / 151 | -1.8 / -7.2 | 0.22 / 0.19 | 0.84 |
+| slow_hot at 4 GHz | 1.00 | 48.2 / 49.6 | 5.6 / 91.2 | 143 / 138 | -3.7 / -7.1 | 0.23 / 0.21 | 1.40 |
+| slow_cold at 4 GHz | 1.00 | 48.0 / 49.6 | 5.6 / 91.0 | 148 / 143 | -3.7 / -7.7 | 0.22 / 0.20 | 1.40 |
+| fast_cold | 0.60 | 50.8 / 51.2 | 0.5 / 98.9 | 89 / 91 | 3.0 / 2.0 | 0.47 / 0.34 | 0.08 |
+| fast_hot | 0.60 | 50.9 / 51.2 | 1.8 / 97.9 | 86 / 88 | 2.6 / 2.0 | 0.50 / 0.37 | 0.08 |
+| fast_cold at 4.4 GHz | 0.60 | 50.9 / 51.4 | 1.9 / 97.4 | 88 / 90 | 2.4 / 1.3 | 0.50 / 0.36 | 0.08 |
+| fast_hot at 4.4 GHz | 0.75 | 50.8 / 51.1 | 2.4 / 97.1 | 82 / 84 | 1.9 / 1.2 | 0.52 / 0.39 | 0.08 |
+| typical, VR 0.6 V | 0.60 | 51.7 / 52.6 | 5.1 / 94.0 | 119 / 124 | -0.2 / -2.4 | 0.31 / 0.25 | 0.85 |
+| typical, VR 1.0 V | 1.00 | 48.9 / 50.2 | 2.8 / 95.4 | 108 / 105 | 0.9 / -2.4 | 0.36 / 0.28 | 0.11 |
+| typical at 3.5 GHz | 0.96 | 48.9 / 50.1 | 1.5 / 96.6 | 110 / 108 | 2.3 / -1.1 | 0.34 / 0.25 | 0.44 |
+| typical at 4.5 GHz | 0.96 | 49.4 / 50.6 | 3.8 / 94.3 | 106 / 104 | -0.3 / -3.2 | 0.37 / 0.30 | 0.71 |
 
-The table is from the committed buffer (attempt 47). Both buffers of the bench take their inp from one source and their inn from the other, so the inp source carries two quarter-size inputs and the inn source two full ones. The ring load is therefore no longer taken here, and core_alone gives it in effect through the ring frequency. The two cases of review finding 2 are the rows with VR at 0.6 V and 1.0 V. With VR at 1.0 V the buffer meets duty and swing. With VR at 0.6 V and typical devices the duty is 59.3 %, because a small input leaves the self-biased inverter's own skew in place. That pairing does not occur in the macro, where VR is about 0.6 V only at the fast corners, and those rows meet duty.
+The table is from the committed buffer (attempt 60), from one run of `make buffer`, which exits with status 1 because the duty misses 50 +- 1.5 % in several rows. Both buffers of the bench take their inp from one source and their inn from the other, so the inp source carries two quarter-size inputs and the inn source two full ones. The ring load is therefore no longer taken here, and core_alone gives it in effect through the ring frequency. The two cases of review finding 2 are the rows with VR at 0.6 V and 1.0 V, which give 51.7 and 48.9 % duty with full swing. The bench puts the slow corners at 47.7 and 47.9 % where the macro gives 50.4 % at slow_hot and 53.7 % at slow_cold, because the ring nodes are not the trapezoids of this bench and the selected mux input loads the driver more.
 
 ## Attempts
 
@@ -117,8 +116,16 @@ Attempts 1, 2 and 11 to 13 show the limit of sizing alone. The first-stage outpu
 | 50 | 49 with the inn input inverter 4/2 u, ng=2 | core_alone T, SC; macro T, SC, SH, extracted | core_alone 44.5 T, 50.5 SC; macro 44.4 T, 59.6 to 62.9 SC, 44.9 to 49.2 SH | low level 0.13 to 0.19 V at SC, high level 0.93 V at SH | macro 7.99 mW | | | rejected: the slow corners move 15 % apart with temperature |
 | 51 | 47 with the inn predriver 3/1.5 u, the ratio of the input inverter | core_alone T, SC, extracted | | swing lost at T and SC | | | | rejected |
 | 52 | new front end: a PMOS input pair DC-coupled to the ring with an NMOS mirror load, an enb-gated tail in triode and small keep-alive currents, then an inverter, a NAND with the enable and the driver | T, SH, SC, SH4, SC4, FH, FC | 43.9 to 52.1, 27.5 at SH4 | 4.0 / 88.6 at SH | 0.47 / 0.41 | 3.5 to 6.6 | 17.0 | rejected: at ss and 1.08 V the pair has no headroom over the 0.5 V ring common mode, and every resizing moves ss 2.4 to 3 times as far as typical |
+| 53 | 47 drawn again in four rows with one short b lane (`doc/layout.md`) | core_alone SC, SH; macro SC, SH, extracted | core_alone 63.3 SC, 56.3 SH; macro 96 to 100 SC, 64 to 69 SH | macro low level 0.38 to 0.63 V at SC, 0.06 to 0.27 V at SH | | | | kept as the drawing: bn falls from 10.2 to 5.8 fF and bp from 10.2 to 5.0 fF of wiring, and core_function is met at both slow corners |
+| 54 | 53 with the inn predriver at 3/1.95 u, as width edits of the extracted netlist | macro T, SC, SH | 42.5 to 48.9 T, 59.3 to 64.9 SC, 46.5 to 50.5 SH | low 0.02 to 0.17 V at SC, high 0.946 to 0.974 V at SH | macro 7.97 mW at 4.09 GHz | | | rejected: each slow corner misses one level |
+| 55 | 54 with the predriver at 4.5/1.95 or 4/1.5 u and the driver NMOS at 3.9 u, or at 3/1.5 u with 20 kohm, or the driver at 5/3.75 u | macro T, SC, SH, ph0 window for the first three | 28 to 40 at T, no edges at SC and SH for the first three; the last misses the high level at SH | | | | | rejected: bn swings only 0.22 to 0.89 V at SC, so 0.5 u of predriver PMOS moves the SC duty by 15 % |
+| 56 | 54 with a 20 kohm bias resistor | macro T, SC, SH, ph0 window | 47.0 T, 57.9 SC, 51.1 SH | 0.08 / 1.00 V at SC | 8.10 mW over the window at T | | | full swing at both slow corners for ph0, power over 8 mW |
+| 57 | 56 with the inp predriver and dummy driver at half | macro T, SC, SH, ph0 window | within 0.3 % of 56 | as 56 | 7.82 mW over the window at T | | | the inp chain after bp costs 0.28 mW and buys nothing |
+| 58 | 56 with the driver PMOS at 5 u, ng=3, and no dummy driver, drawn | macro, core_alone, start-up and range at every corner, extracted; buffer_quiet at the crossings | macro 48.8 T, 59.8 SC, 52.1 SH, 48.2 FC, 47.9 FH | full swing at every corner | macro 7.78 mW | | | rejected: on a stopped ring the buffer oscillates rail to rail at ff, 1.32 V and 0 C with the passives at wcs (buffer_quiet swing 1.34 V at fast_slow_passives) |
+| 59 | 58 with the bias resistor back at 10 kohm, drawn | macro SC, SH, extracted | 57.5 to 62.4 SC, 43.9 to 46.9 SH | low 0.14 to 0.17 V at SC, high 0.93 V at SH | | | | rejected: both slow corners lose a level |
+| 60 | 58 without the latch, drawn | buffer_quiet at every corner and crossing; macro, start-up and range at every corner, extracted | see the README | full swing at every corner | | | | kept: the buffer holds within 4 mV on a stopped ring |
 
-Attempts 0 to 19 and 22 to 26 leave each coupling node biased by its own inverter, which is a single-pole loop and cannot oscillate. Attempts 3 to 21 close the bias around three inversions, which corrects the duty but makes every buffer an oscillator once the ring stops, for example in the first nanoseconds after EN. The buffer_stability row now holds that case. We went back to the local bias (attempts 23 and 26) and keep the duty at the slow corners as an open item.
+Attempts 0 to 19 and 22 to 26 leave each coupling node biased by its own inverter, which alone is a single-pole loop and cannot oscillate. With the latch between the two sides it still could, as attempt 58 showed at a corner crossing, and the committed buffer has no latch. Attempts 3 to 21 close the bias around three inversions, which corrects the duty but makes every buffer an oscillator once the ring stops, for example in the first nanoseconds after EN. The buffer_stability row now holds that case. We went back to the local bias (attempts 23 and 26) and keep the duty at the slow corners as an open item.
 
 
 Attempts 27 to 37 aimed at 4 GHz at ss with the selected mux input. Macro rows are from `signoff sim signoff/butro.toml macro --samples 0` with the cell swapped in a scratch copy, and their duty is the worst output. None of them replaced attempt 26. They show three things.
@@ -142,12 +149,21 @@ Attempts 47 to 51 ran on the extracted core and attempt 52 on the schematic buff
 - A DC-coupled PMOS pair that responds to inp minus inn (attempt 52, buffer bench on the schematic) centres typical and the fast corners but misses slow_hot at 3.3 GHz with 43.9 % and the 4 GHz slow rows by far. Its tail node sits near 1.02 V against a ring common mode of 0.5 V, so the input devices turn on only well past the crossing, and the mirror's fall lags its rise by 7 ps at typical and 16 ps at slow_cold. With 10 fF added on every internal node both this cut and the committed buffer lose their edges at typical in that bench.
 - A stronger inn chain brings back the swing at slow_cold in core_alone (attempts 49 and 50), but in the macro, at the 3.1 to 3.2 GHz of the highest code, slow_cold and slow_hot then sit 15 % of duty apart, with the low level missed at one and the high level at the other. No sizing of this chain holds both temperatures at ss with this wiring.
 
+Attempts 53 to 60 ran on the extracted core. The sizes of 54 to 57 and a first trial of 60 were edited into copies of the extracted netlist (the same wiring, the device widths scaled), and 53, 58, 59 and 60 were drawn and extracted. The macro ran at the trim codes of the previous drawing, so the carrier was 3.99 to 4.09 GHz at typical.
+
+- The compact drawing halves the wiring on bn and bp, which alone brings core_function back at both slow corners, but not the macro at the 3.2 GHz of the highest code.
+- At slow_cold the rise of cn was the slow edge (85 ps against 55 ps for its fall, macro), because the predriver PMOS has little overdrive at ss and 0 C. A wider predriver PMOS loads bn and slows its rise instead, and bn then swings only 0.22 to 0.89 V, so the predriver's trip point against that partial swing sets the duty (attempt 55).
+- The 10 kohm bias resistor carries a good share of the input inverter's current at ss, because bn and gn swing in antiphase across it. At 20 kohm bn swings 0.17 to 0.92 V and cn fully at slow_cold (attempt 56), and with 10 kohm the drawn buffer loses both slow corners again (attempt 59).
+- With 20 kohm and the latch, a buffer on a stopped ring oscillates rail to rail at ff, 1.32 V and 0 C with the passives at wcs (attempt 58, buffer_quiet at the crossing fast_slow_passives). A latch PMOS at half width still oscillates there. An inp inverter at twice its width holds within 75 mV but costs 0.20 mW at typical. Without the latch the buffer holds within 4 mV at every corner and crossing, and the macro keeps full swing at both slow corners with 0.22 mW less at typical (width edits of the extracted netlist before it was drawn). The inp side then only loads the ring and bp.
+- The inp side's predriver and dummy driver only load bp like bn. Halving them changed no figure and saved 0.28 mW, so the committed buffer drops the dummy driver and keeps the predriver.
+
 ## Limitations
 
-- The duty at the slow corners is 51.8 and 52.7 % in this bench, just outside 50 +- 1.5 %. Each stage adds a skew whose sign depends on its P/N ratio and the corner, so no single ratio centres typical and ss together (attempts 2, 11 to 13 and 22).
-- In the macro the ring nodes are not the trapezoids of this bench, and the duty there differs by up to 2 % from the table above (macro bench, see the README).
-- At 4 GHz the slow corners do not swing full. The ring reaches only about 3.3 to 3.4 GHz at 1.08 V, so the macro never asks for it, but there is no margin. Attempt 33 swings full at SH4 and SC4 in this bench but costs 0.4 fF of ring load and fails the macro (attempt 34).
-- The selected-versus-unselected shift is -6 to +4 ps over the corners. The rotating select of the macro bench takes each PHk while it is selected, so the phase rows see the shifted edge.
-- A buffer draws 0.44 mA selected and 0.37 mA unselected at typical, about 3.0 mA for eight, which is most of the power budget after the ring.
+- The duty misses 50 +- 1.5 % at some corners. In the macro on the extracted core it is 53.7 % at slow_cold, because the predriver and the driver NMOS switch late there. Each stage adds a skew whose sign depends on its P/N ratio and the corner, so no single ratio centres typical and ss together (attempts 2, 11 to 13, 22 and 54 to 58).
+- In the macro the ring nodes are not the trapezoids of this bench, and the duty there differs from the table above by up to 6 % at slow_cold.
+- At 4 GHz the slow rows of this bench swing full with little margin, to 5.6 % and 91 % of VDD. The ring reaches only about 3.2 GHz at 1.08 V, so the macro never asks for it.
+- The selected-versus-unselected shift is -7.7 to +3.0 ps over the corners. The rotating select of the macro bench takes each PHk while it is selected, so the phase rows see the shifted edge.
+- A buffer draws 0.36 mA selected and 0.28 mA unselected at typical, about 2.4 mA for eight, which is most of the power budget after the ring.
+- The first stages are no longer a differential pair of any kind: each output follows its inn node alone, so the duty and the phase depend on the inn node's own crossing and not on inp minus inn.
 
 A buffer that centres the duty in the macro needs a stage that responds to inp minus inn with full swing at ss, or a duty loop with an active integrator whose authority is limited so that it cannot flip a static chain. Both cost devices and power that the present budget does not show.

@@ -21,3 +21,7 @@ The core (ring and buffers) ran as core_alone on the extracted layout. The buffe
 | fast_slow_passives | 4.06 GHz, 0.75 deg, duty 48.6 %, in order | 0 | 0.97 ns, 701 uA, 0.013 % |
 
 The fast crossings work. The slow ones fail in the same way as the slow sign-off corners: the buffers do not swing the outputs full at ss, and at ss with the high supply the operating point of the whole core is not found. Both are listed in `signoff/pending` (buffer_slow_4ghz and slow_operating_point), and the range bench was not run at the crossings.
+
+## Buffer of attempt 60
+
+The table above is from the buffer before it was drawn again. With a 20 kohm bias resistor and the latch still in place, a buffer enabled on a stopped ring oscillated rail to rail at fast_slow_passives (`doc/failures.md`), which is why the committed buffer has no latch. Its buffer_quiet swing at the four crossings is 0, 0, 0.1 mV and 0 (slow_cold_high, fast_hot_low, slow_fast_passives, fast_slow_passives; `signoff sim` on the schematic buffer). core_alone, the start-up bench and the range bench have not been run at the crossings with this buffer.

@@ -133,8 +133,22 @@ The 2 x 2 drawing first gave 3.8 to 4.5 degrees of worst adjacent-phase error at
 
 ## Buffers on the extracted core at the slow corners
 
-At slow_hot the selected output of the extracted core swings only down to 0.16 to 0.32 V, above the 0.108 V full-swing level, at 2.4 to 3.0 GHz (core_alone and macro, extracted). On the schematic it had only 12 mV of margin there. A run of core_alone at slow_cold with every wiring capacitance on buffer-internal nets removed from the extracted netlist swings full, so the buffer's own wiring is the cause (bn and bp carry about 10 fF each). Attempts 47 to 51 of `doc/buffer.md` resized the inn chain on the extracted core. A stronger chain brings back the swing at slow_cold in core_alone at 2.4 GHz, but in the macro at the 3.1 to 3.2 GHz of the highest code the duty at slow_cold and slow_hot moves 15 % apart, so one of them always misses a level. This is not fixed, and it is listed in `signoff/pending` under the rows that it breaks.
+At slow_hot the selected output of the extracted core swung only down to 0.16 to 0.32 V, above the 0.108 V full-swing level, at 2.4 to 3.0 GHz (core_alone and macro, extracted). On the schematic it had only 12 mV of margin there. A run of core_alone at slow_cold with every wiring capacitance on buffer-internal nets removed from the extracted netlist swung full, so the buffer's own wiring was the cause (bn and bp carried about 10 fF each). Attempts 47 to 51 of `doc/buffer.md` resized the inn chain on the old drawing, and at the 3.1 to 3.2 GHz of the highest code slow_cold and slow_hot then moved 15 % of duty apart.
+
+The fix came in two steps (attempts 53 to 60). The buffer was drawn again with its inverter, latch and predriver in two rows around one short b lane, which halved the wiring on bn and bp. The predriver PMOS went from 2 to 3 u for the rise of cn at ss and 0 C, and the driver PMOS from 4 to 5 u for the high level at ss and 85 C. The inp side's dummy driver went, which paid for the larger devices in power. The bias resistor went from 10 to 20 kohm, so that it takes less of the input inverter's drive, and the latch between the two first stages went, because with 20 kohm it made the buffer oscillate at a corner crossing (below). The macro then swings full at every corner (sign-off run, extracted).
 
 ## Operating point of the extracted core at slow_cold
 
 At ss and 0 C ngspice found no operating point for the extracted core. Gmin and source stepping failed, and the transient operating point then ran until the bench's time limit, so core_alone, the start-up bench and the range bench gave no figure there. A first guess by `.nodeset` of the parked pattern helped only in some runs, and removing a capacitor that has no effect at DC was enough to lose it again. A running ring has no stable operating point, and each stage's latch gives Newton's method several to choose from. The benches now hold the eight ring nodes with `.ic` while the operating point is found and let them go when the transient starts. The macro benches hold the parked pattern, and the first run of the start-up bench holds every node at VDD, which is where a long idle leaves them (operating point with the footer off and the park unable to act). With this the operating point is found at slow_cold in core_alone and in both runs of the start-up bench (`signoff sim` at slow_cold, extracted), and the runs there now end with a figure or a measured miss instead of a time-out.
+
+## Operating point of the buffers at slow_cold
+
+After the buffer's predriver and driver were resized, the operating point at ss and 0 C failed again in some runs of core_alone and of the macro bench, with either bias resistor, although the ring nodes were held. Gmin and source stepping failed and the transient operating point ran until the bench's time limit. A trial with the sixteen buffer gates (gp, gn) held by `.ic` at 0.45 V found the operating point at once, and a trial with a larger gmin did not (core_alone deck at slow_cold, extracted). The benches now hold the buffer gates at 0.4 VDD, and at 0 V in the first run of the start-up bench, where a parked buffer pulls its gates low through the bias resistor. The gates settle to their trip points within the first nanoseconds after the transient starts.
+
+## Integration method
+
+The benches asked for Gear integration with `option gear`, which ngspice-45 ignores inside a control block: the option listing reports the trapezoidal rule, and a macro run at 4 ps with `option gear` gave the same figures to the last digit as one with `method=trap`. Every figure so far therefore came from the trapezoidal rule. The option is gone. The trapezoidal carrier error grows with the square of the step, so the step of the macro bench was chosen by its error against a 1 ps run at typical: 2 ps gave 0.015 % and 2.5 ps gave 0.026 % below it, and 4 ps 0.074 %. The macro bench now steps at 2.5 ps with ngspice's KLU solver, which takes 22 % less time than 2 ps. The start-up bench steps at 6 ps, because both of its runs share the step and its settling figure compares them.
+
+## Buffer oscillation at a corner crossing
+
+With a 20 kohm bias resistor (attempt 58 of `doc/buffer.md`) the buffer met every sign-off row that it met before, but a buffer enabled on a stopped ring swung its output from 0 to 1.33 V at ff, 1.32 V and 0 C with rhigh, rppd and cap_cmim at wcs (buffer_quiet at the crossing fast_slow_passives). At the five sign-off corners the same bench stayed within 57 mV. We read it as the latch between bn and bp outweighing the self-bias once the larger resistor loads the first stage less, so that the coupling node and the latch form a relaxation oscillator; no further run checked that reading. With 10 kohm the bench holds within 0.5 mV at that crossing, but the drawn buffer loses full swing at both slow corners again (attempt 59). A latch PMOS at half width still oscillates. Without the latch the bench holds within 4 mV at every corner and crossing, and the macro swings full at every corner, so the latch went and the resistor stays at 20 kohm (attempt 60).

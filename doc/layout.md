@@ -16,6 +16,17 @@ The core is 91.5 um by 82.5 um. The four stages form a 2 x 2 block in the middle
 - Supplies. VR runs on Metal1 with a Metal5 strap along each stage row, and both straps reach the top plate of the decoupling capacitor (25 um by 25 um MIM, right of the block) on TopMetal1. The capacitor's bottom plate joins the VSS strap on Metal5. VRN runs on Metal1, Metal2 and Metal4 along each row, and a Metal2 strap left of the block joins the two rows. Its Metal2 and Metal4 stop 0.85 um short of each output column, where the column crosses the rails on Metal3. VSS has a Metal3 strap on the right, VDD a Metal3 strap on the left, and enb a Metal4 strap further left.
 - Park gates. Four Metal4 lines (a to d) run along each stage row. Every stage ties its park gates alike (left half NMOS to a, left half PMOS to c, right half NMOS to b, right half PMOS to d). Under stage 0, lines a and d carry park and parkb. Elsewhere they are VSS and VDD.
 
+Each buffer half stacks its devices in four rows above the input capacitor, from the edge that faces the ring:
+
+| Row | Devices | Rail |
+|---|---|---|
+| A, NMOS, under the capacitor | park pull-down, input inverter, predriver | VSS above |
+| B, PMOS | input inverter, predriver | vddi above, VDD through a gap in vddi for the predriver |
+| C, PMOS | half of the enable header, driver (N side only) | VDD below |
+| D, NMOS | driver (N side only) | VSS above |
+
+The two legs of the bias resistor lie under the capacitor, below row A. The inverter and predriver of one side sit in rows A and B on either side of the VSS rail, so their b node is one 4.8 um Metal3 lane with a Metal2 drain bar in each row. The g lane runs from the capacitor's bottom plate to the row B gates, and the c lane from the predriver drains to the driver gates. The enable runs on a lane at the outer edge of the half, away from the b lane.
+
 Outside the cells, ring node wires run on Metal3 and Metal4 without shields, at least 0.5 um from each other, and on TopMetal1 only at the landings.
 
 ## Matching
@@ -25,7 +36,7 @@ Outside the cells, ring node wires run on Metal3 and Metal4 without shields, at 
 - Each ring node has exactly three columns in the channel (its own output, the input of the next stage and the skew input two stages on) and one track. The tracks of shorter nodes continue past their last column, so every node carries 35.8 um of channel wire on the same layers with three vias.
 - Every node drives one near buffer and one far buffer. The near input runs straight out on Metal3 (3.1 um). The far input turns onto a strip track, and the left column takes the outer track, so both far routes are 18.7 um long.
 - The buffers are one cell. Every near buffer turns its P side (inp) toward the centre of its row and every far buffer toward the outer edge, so every inn half faces a dummy half. The inp gates of the two near buffers face each other 45 degrees apart. The dummy halves hold only transistors and the bias resistor, tied to the rails.
-- Inside a buffer, bp and bn cross the centre line on Metal2 with equal lengths, and PH leaves every buffer on the same lane with the same length.
+- PH leaves every buffer on the same lane with the same length.
 
 The input capacitors use the kit's 4.4 um cap_cmim with the top plate facing the ring, so the bottom plate's parasitic is on the buffer gate (gp, gn). Each landing of a ring node on TopMetal1 stays 0.82 um inside the top plate, because a TopMetal1 tab beyond the plate edge breaks the 1.64 um minimum width.
 
@@ -36,12 +47,10 @@ The buffer is drawn from `circuit/buffer.spice`. Every MOS is 0.13 um long.
 | Group | Devices |
 |---|---|
 | Input coupling | xccp, xccn (cap_cmim, 4.4 um by 4.4 um) |
-| Self-biased inverters | xm1np (PMOS 3 u), xm1nn (NMOS 1.5 u), xm1pp (PMOS 0.75 u), xm1pn (NMOS 0.375 u), xrbp, xrbn (rhigh, 0.5 um by 3.5 um) |
-| Latch | xmlpp, xmlnp (PMOS 0.3 u), xmlpn, xmlnn (NMOS 0.15 u) |
+| Self-biased inverters | xm1np (PMOS 3 u), xm1nn (NMOS 1.5 u), xm1pp (PMOS 0.75 u), xm1pn (NMOS 0.375 u), xrbp1, xrbp2, xrbn1, xrbn2 (rhigh, 0.5 um by 3.5 um) |
 | Enable | xmhead (PMOS 8 u, ng=2, half of it drawn in each side), xmparkp, xmparkn (NMOS 0.3 u) |
-| Predrivers | xm2np (PMOS 2 u), xm2nn (NMOS 1.5 u), xm2pp (PMOS 1 u), xm2pn (NMOS 0.75 u) |
-| Driver | xm3p (PMOS 4 u, ng=2), xm3n (NMOS 3 u, ng=2) |
-| Dummy driver | xm3dp (PMOS 1 u), xm3dn (NMOS 0.75 u), xcdum (cap_cmim, 1.3 um by 1.3 um) |
+| Predrivers | xm2np (PMOS 3 u), xm2nn (NMOS 2 u, ng=2), xm2pp (PMOS 1 u), xm2pn (NMOS 0.75 u) |
+| Driver | xm3p (PMOS 5 u, ng=3), xm3n (NMOS 3 u, ng=2) |
 
 ## Running
 
@@ -51,43 +60,40 @@ The buffer is drawn from `circuit/buffer.spice`. Every MOS is 0.13 um long.
 
 ## Results
 
-From `signoff run signoff/core.toml` on the layout described above, in a scratch copy of the tree with the buffer of attempt 47 (`doc/buffer.md`).
+From `signoff run signoff/core.toml` on the layout described above, with the buffer of attempt 58 (`doc/buffer.md`).
 
 | Check | Result |
 |---|---|
 | drc (kit KLayout deck) | PASS, no violation |
-| lvs (Magic and Netgen) | PASS, 241 devices and 15 ports match |
-| pex | PASS, core.wiring_fF = 518.0 |
+| lvs (Magic and Netgen) | PASS |
+| pex | PASS, core.wiring_fF = 471.4 |
 | core.area_um2 | 7548.8 |
 
-Extracted wiring capacitance of each ring node, in phase order, from the same extraction (fF). The totals are those of the extraction before the buffer's inp side was cut to a quarter, to 0.1 fF:
+The ring nodes carry 20.0 to 21.4 fF of wiring each, as before the buffer was drawn again, because the input capacitors and the routes to them did not move. Inside each buffer the compact drawing brought the wiring down as follows (fF, mean of the eight buffers, `signoff extract` before and after):
 
-| Node | Total | To VSS | To other ring nodes | To VR | To VRN |
-|---|---|---|---|---|---|
-| P0 | 20.1 | 4.2 | 6.9 | 5.3 | 1.5 |
-| N1 | 20.1 | 4.8 | 6.8 | 5.3 | 1.4 |
-| P2 | 20.8 | 4.4 | 8.0 | 5.1 | 1.4 |
-| N3 | 21.4 | 4.4 | 8.4 | 5.2 | 1.5 |
-| N0 | 20.8 | 4.1 | 7.6 | 5.3 | 1.8 |
-| P1 | 21.2 | 4.2 | 8.1 | 5.3 | 1.8 |
-| N2 | 20.9 | 4.3 | 7.8 | 5.3 | 1.8 |
-| P3 | 20.2 | 4.1 | 6.9 | 5.5 | 1.8 |
+| Net | Previous drawing | This drawing |
+|---|---|---|
+| bn | 10.2 | 6.1 |
+| bp | 10.2 | 5.0 |
+| gn | 4.6 | 4.2 |
+| gp | 4.9 | 4.3 |
+| cn | 3.0 | 4.0 |
+| vddi | 5.0 | 5.9 |
+| PHk inside the buffer | 4.3 | 2.5 |
 
-The rest of each total is about 1.1 fF to the gates of the two buffers it drives, which lies in parallel with the input capacitors, and 0.6 to 1 fF to VDD and the park lines. The totals are about 0.9 fF above those of the previous arrangement (19.4 to 20.0 fF), because the far routes and the channel tracks are longer. The effective load is lower, because no track runs next to its complement and no buffer gate faces a gate in antiphase.
+The c lane is longer, because the driver now sits two rows above the predriver, but cn has a stronger driver than bn.
 
-Core_alone at typical on the extracted layout:
+Core_alone on the extracted layout, from the same run (PMOS mirror with a 320 uA reference, 2 ns windows):
 
-| Deck | Layout | Frequency (GHz) | VR (V) | Worst duty (%) | Phase error (deg) |
-|---|---|---|---|---|---|
-| 2.5 mA ideal source with 5 kohm | previous | 3.47 | 1.006 | 49.1 | 4.0 |
-| 2.5 mA ideal source with 5 kohm | this one | 3.57 | 1.006 | 49.5 | 0.84 |
-| PMOS mirror, 320 uA reference | previous | 3.33 | 0.988 | 48.8 | 4.5 |
-| PMOS mirror, 320 uA reference | this one | 3.42 | 0.988 | 49.2 | 0.96 |
-| PMOS mirror, 320 uA reference | this one, inp side of the buffer at a quarter | 3.45 | 0.987 | 48.6 | 1.07 |
+| Corner | Frequency (GHz) | Worst duty (%) | Phase error (deg) | In order |
+|---|---|---|---|---|
+| typical | 3.44 | 48.6 | 0.87 | yes |
+| slow_cold | 2.47 | 54.1 | 1.06 | yes |
+| slow_hot | 2.51 | 50.9 | 1.01 | yes |
+| fast_cold | 4.19 | 48.2 | 0.92 | yes |
+| fast_hot | 4.24 | 47.9 | 1.04 | yes |
 
-The first two rows come from the core_alone deck as it stood with an ideal 2.5 mA source (1.6 ns select windows), run with ngspice on copies of `build/signoff/core.sim.core_alone` that take each extracted netlist. The last row is `signoff sim signoff/core.toml core_alone --corner typical` with the committed deck (PMOS mirror, 2 ns windows), and the row above it is the same run folder with the previous extracted netlist. The same command at fast_cold gives 4.18 GHz, VR 0.968 V, 47.8 % worst duty and 0.93 degrees. At slow_hot the outputs still do not swing full, and at slow_cold the operating point failed and the transient start had not finished after 12 minutes, so neither gives a phase error.
-
-The last row is from the `signoff run signoff/core.toml` above, with the buffer of attempt 47 and the ring held by `.ic` while the operating point is found (`doc/failures.md`). The same run gives 4.20 GHz, 47.3 % and 1.16 degrees at fast_cold and 4.27 GHz, 47.1 % and 1.31 degrees at fast_hot. At the slow corners the operating point is now found, but the selected outputs do not swing full. At slow_hot (2.51 GHz) their low level stays at 0.04 to 0.16 V with 61 to 63 % duty, and at slow_cold (2.47 GHz) at 0.16 to 0.44 V with 76 to 83 % duty.
+With the previous drawing the selected outputs did not swing full at either slow corner in this bench (61 to 83 % duty).
 
 ## Phase skew
 
