@@ -13,27 +13,27 @@ The macro rows come from one `signoff run signoff/butro.toml` of the committed t
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at the committed code, typical (function_typical) | 3.98 to 4.02 GHz | 4.001 GHz | typical | extracted | met |
-| Eight full-swing outputs in phase order (function_corners) | 1 | 1 at typical and the fast corners, no value at the slow corners | slow corners | extracted | missed |
-| Frequency error after the trim search on transistors | at most 0.5 % | 0.016 % (tt), 0.024 % (ff), 3.71 % (ss) | ss at 1.2 V, 27 C | extracted | missed |
-| Frequency error at the committed code | at most 0.5 % | 0.016 to 0.024 %, 3.71 % at ss | ss | extracted | missed |
-| Lowest code | at most 3.6 GHz | 2.86 to 3.25 GHz, no value at the slow corners | slow corners | extracted | missed |
-| Highest code | at least 4.4 GHz | 4.38 GHz at typical, 4.98 to 5.08 GHz at the fast corners, no value at the slow corners | slow corners | extracted | missed |
-| Supply pushing at the trimmed code | at most 4 % | 7.69 % (2.17 % on the schematic) | typical | extracted | missed |
-| Worst adjacent-phase error | at most 3 deg | 1.22 to 1.58 deg, no value at the slow corners | slow corners | extracted | missed |
-| Phase error under mismatch, mean rms of 30 samples | at most 2 deg | 26 samples without full swing, 5.3 to 8.6 deg in the others (3.82 deg on the schematic) | typical | extracted | missed |
-| Worst duty cycle | 48.5 to 51.5 % | 47.1 to 50.8 %, no value at the slow corners | fast_hot | extracted | missed |
-| Enable to full swing | at most 5 ns | 0.75 to 1.28 ns, no value at the slow corners | slow corners | extracted | missed |
-| Power at the trimmed code | at most 8 mW | 7.72 mW | typical | extracted | met |
+| Frequency at the committed code, typical (function_typical) | 3.98 to 4.02 GHz | 4.000 GHz | typical | extracted | met |
+| Eight full-swing outputs in phase order (function_corners) | 1 | 1 at every corner | | extracted | met |
+| Frequency error after the trim search on transistors | at most 0.5 % | 0.002 % (tt), 0.016 % (ff), 3.99 % (ss) | ss at 1.2 V, 27 C | extracted | missed |
+| Frequency error at the committed code | at most 0.5 % | 0.002 to 0.016 %, 3.99 % at ss | ss | extracted | missed |
+| Lowest code | at most 3.6 GHz | 2.78 to 3.13 GHz | fast_hot | extracted | met |
+| Highest code | at least 4.4 GHz | 3.16 GHz at slow_hot, 4.36 GHz at typical, 4.94 to 5.03 GHz at the fast corners | slow_hot | extracted | missed |
+| Supply pushing at the trimmed code | at most 4 % | 7.80 % (2.17 % on the schematic) | typical | extracted | missed |
+| Worst adjacent-phase error | at most 3 deg | 0.95 to 1.32 deg | fast_hot | extracted | met |
+| Phase error under mismatch, mean rms of 30 samples | at most 2 deg | 2.88 deg (3.82 deg on the schematic) | typical | extracted | missed |
+| Worst duty cycle | 48.5 to 51.5 % | 47.7 to 53.7 % | slow_cold | extracted | missed |
+| Enable to full swing | at most 5 ns | 0.28 to 4.00 ns | slow_cold | extracted | met |
+| Power at the trimmed code | at most 8 mW | 7.50 mW | typical | extracted | met |
 | Model agreement | at most 2 % | no model yet | | | open |
-| Idle current with EN low (project row) | at most 950 uA | 691 to 717 uA, no value at the slow corners | slow corners | extracted | missed |
-| Period error from 10 ns after EN (project row) | at most 0.5 % | 0.02 to 0.08 %, no value at the slow corners | slow corners | extracted | missed |
-| Output swing of an enabled buffer on a stopped ring | at most 0.12 V | 0.08 mV | slow_cold | schematic buffer | met |
-| Core alone, eight outputs in order (core_function) | 1 | no value at slow_cold and slow_hot | slow corners | extracted | missed |
-| Phase noise at 10 MHz, estimated from delay-cell .noise (stretch) | at most -95 dBc/Hz | -112.7 dBc/Hz | typical | extracted core, schematic delay cell | met |
-| Drift from 0 to 85 C at a fixed code (stretch) | at most 3 % | 1.04 % | typical | extracted | met |
+| Idle current with EN low (project row) | at most 950 uA | 674 to 717 uA | fast_hot | extracted | met |
+| Period error from 10 ns after EN (project row) | at most 0.5 % | 0.02 to 0.15 % | slow_cold | extracted | met |
+| Output swing of an enabled buffer on a stopped ring | at most 0.12 V | 4.0 mV | slow_cold | schematic buffer | met |
+| Core alone, eight outputs in order (core_function) | 1 | 1 at every corner | | extracted | met |
+| Phase noise at 10 MHz, estimated from delay-cell .noise (stretch) | at most -95 dBc/Hz | -112.9 dBc/Hz | typical | extracted core, schematic delay cell | met |
+| Drift from 0 to 85 C at a fixed code (stretch) | at most 3 % | 1.28 % | typical | extracted | met |
 
-Drawing the core cost more than its schematic had estimated. Each ring node carries about 20 fF of extracted wiring against the 5 fF estimate, half of it inside the delay cell, so the drawn ring runs about 15 % slower, the typical code rose from PVT 13 to PVT 20, and the slow process no longer trims to 4.00 GHz. The buffers, which had 12 mV of swing margin at the slow corners on the schematic, lose full swing there once drawn, because of their own wiring. The inp side of each buffer now only steers its latch and is drawn at a quarter, which brought the power at typical from 8.75 to 7.72 mW. On the schematic the macro met function at every corner, phase error, start-up, power and 2.17 % supply pushing (`doc/failures.md`, `doc/startup.md`). The layout and its phase-skew fix are described in `doc/layout.md`, the buffer attempts in `doc/buffer.md`, and the runs at the corner crossings in `doc/crossings.md`.
+Drawing the core cost more than its schematic had estimated. Each ring node carries about 20 fF of extracted wiring against the 5 fF estimate, half of it inside the delay cell, so the drawn ring runs about 15 % slower, the typical code rose from PVT 13 to PVT 21, and the slow process no longer trims to 4.00 GHz. The buffers lost full swing at the slow corners once drawn, because of their own wiring. They were drawn again with the inverter and predriver of each side around one short b lane, which halved the wiring there, and resized with a stronger predriver and driver, a 20 kohm bias resistor and no latch between the two first stages. With that the macro swings full at every corner (`doc/buffer.md`, attempts 53 to 60). On the schematic the macro met function at every corner, phase error, start-up, power and 2.17 % supply pushing (`doc/failures.md`, `doc/startup.md`). The layout and its phase-skew fix are described in `doc/layout.md`, the buffer attempts in `doc/buffer.md`, and the runs at the corner crossings in `doc/crossings.md`.
 
 The phase noise is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the device noise current and node capacitance of one delay cell from `.noise` and `.ac`, turns them into a white period jitter over one node transition and gives the 1/f^2 skirt at 10 MHz. Flicker noise is not in it.
 
@@ -64,9 +64,9 @@ The project needs the `signoff` command of this machine (`signoff help`), with n
 | `make settle` | the start-up bench at every corner (`doc/startup.md`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) |
 
-`make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. At typical every row of the macro bench is met on the extracted core (4.001 GHz, 1.58 degrees, 50.8 % duty, 7.72 mW), so `make` ends with status 0 after about five minutes, while the other corners still miss rows (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list.
+`make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. At typical the duty row misses on the extracted core (48.2 % against 48.5 %, with 4.000 GHz, 0.99 degrees and 7.50 mW met), so `make` ends in that error after about four minutes, and the other corners miss further rows (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list.
 
-`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 42 minutes (2,521 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` on the extracted core takes most of it.
+`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`, which runs the two configurations side by side. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 30.5 minutes (1,828 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` on the extracted core takes most of it, and half of that is the 30 mismatch samples of the macro bench.
 
 ## Layout of the repository
 

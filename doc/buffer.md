@@ -123,7 +123,7 @@ Attempts 1, 2 and 11 to 13 show the limit of sizing alone. The first-stage outpu
 | 57 | 56 with the inp predriver and dummy driver at half | macro T, SC, SH, ph0 window | within 0.3 % of 56 | as 56 | 7.82 mW over the window at T | | | the inp chain after bp costs 0.28 mW and buys nothing |
 | 58 | 56 with the driver PMOS at 5 u, ng=3, and no dummy driver, drawn | macro, core_alone, start-up and range at every corner, extracted; buffer_quiet at the crossings | macro 48.8 T, 59.8 SC, 52.1 SH, 48.2 FC, 47.9 FH | full swing at every corner | macro 7.78 mW | | | rejected: on a stopped ring the buffer oscillates rail to rail at ff, 1.32 V and 0 C with the passives at wcs (buffer_quiet swing 1.34 V at fast_slow_passives) |
 | 59 | 58 with the bias resistor back at 10 kohm, drawn | macro SC, SH, extracted | 57.5 to 62.4 SC, 43.9 to 46.9 SH | low 0.14 to 0.17 V at SC, high 0.93 V at SH | | | | rejected: both slow corners lose a level |
-| 60 | 58 without the latch, drawn | buffer_quiet at every corner and crossing; macro, start-up and range at every corner, extracted | see the README | full swing at every corner | | | | kept: the buffer holds within 4 mV on a stopped ring |
+| 60 | 58 without the latch, drawn | buffer_quiet at every corner and crossing; sign-off run inside `.ci/run`, extracted | macro 48.2 T, 53.7 SC, 50.4 SH, 47.7 FC, 47.8 FH | full swing at every corner | macro 7.50 mW | | | kept: the buffer holds within 4 mV on a stopped ring, phase_sigma 2.88 degrees |
 
 Attempts 0 to 19 and 22 to 26 leave each coupling node biased by its own inverter, which alone is a single-pole loop and cannot oscillate. With the latch between the two sides it still could, as attempt 58 showed at a corner crossing, and the committed buffer has no latch. Attempts 3 to 21 close the bias around three inversions, which corrects the duty but makes every buffer an oscillator once the ring stops, for example in the first nanoseconds after EN. The buffer_stability row now holds that case. We went back to the local bias (attempts 23 and 26) and keep the duty at the slow corners as an open item.
 

@@ -100,6 +100,8 @@ The latch is not the main source. The buffer delay is about 110 ps through three
 
 A fifth attempt split the buffer's own spread by device group, in the buffer bench at typical over 12 seeds of the kit's mismatch library with two buffers each (rising delay from the differential input crossing to VDD/2 at `out`). The rise-delay sigma is 1.91 ps for the committed buffer, and 1.15 ps with the input pair matched, 1.46 ps with the latch matched, 1.29 ps with the predrivers matched and 1.70 ps with the driver matched. The input pair is the largest share. The kit draws about 2 nm of length mismatch a device whatever its width, about 1.5 % at L = 0.13 um, so wider devices alone cannot remove that part.
 
+On the extracted core the buffer of attempt 60 of `doc/buffer.md` (compact drawing, stronger predriver and driver, 20 kohm bias resistor, no latch) gives 2.88 degrees, with 1.36 to 4.85 degrees per sample and every sample at full swing (sign-off run inside `.ci/run`). The same row gave 3.63 degrees with the latch in place and 26 of 30 samples without full swing on the previous drawing. It stays unmet, with 2.88 degrees as its best figure.
+
 ## duty_cycle
 
 Every output must hold 50 +- 1.5 % at its VDD/2 crossing at every corner. The first circuit gave 47.2 % at typical and the fast corners and 55.3 % at slow_cold in the macro. Each of the three stages of the buffer adds a rise and fall skew whose sign depends on its P/N ratio and the corner, and the macro moves the duty in opposite directions at typical and slow_cold against the trapezoid buffer bench. The attempts are numbered as in `doc/buffer.md`, where each has its full row.
@@ -116,8 +118,12 @@ Every output must hold 50 +- 1.5 % at its VDD/2 crossing at every corner. The fi
 | 47 | inp side of the buffer at a quarter, since it only steers the latch | core_alone and macro, extracted | 50.8 % at typical and 47.1 to 47.3 % at the fast corners in the macro, 7.72 mW, kept |
 | 48 to 51 | stronger inn predriver or input inverter | core_alone and macro, extracted | 44.3 to 44.5 % at typical, slow_cold and slow_hot 15 % apart in the macro with a level missed at each |
 | 52 | DC-coupled PMOS input pair | buffer bench, schematic | 43.9 % at slow_hot, 27.5 % at 4 GHz there |
+| 53 to 57 | compact drawing, then predriver, bias resistor and dummy driver in width edits of the extracted netlist | macro, extracted | 42.5 to 64.9 %, with a level missed at one slow corner or the other until the 20 kohm resistor |
+| 58 | 20 kohm, driver PMOS 5 u, no dummy driver, drawn | sign-off run of the macro, extracted | 47.9 to 59.8 %, oscillates at a crossing on a stopped ring, rejected |
+| 59 | 58 with 10 kohm | macro at the slow corners, extracted | levels lost at both slow corners, rejected |
+| 60 | 58 without the latch | sign-off run inside `.ci/run`, extracted | 47.7 % at fast_cold to 53.7 % at slow_cold, 48.2 % at typical, 50.4 % at slow_hot, kept |
 
-The row stays unmet. The best figure is the committed buffer's, 47.1 to 50.8 % in the macro on the extracted core where the outputs swing full, and 47.2 to 55.3 % on the schematic at every corner. A buffer that centres the duty needs a first stage that responds to inp minus inn with full swing at ss, or a duty loop with an active integrator whose authority is limited so that it cannot flip a stopped chain.
+The row stays unmet. The best figure is the committed buffer's, 47.7 to 53.7 % in the macro on the extracted core with full swing at every corner, and 47.2 to 55.3 % on the schematic at every corner. A buffer that centres the duty needs a first stage that responds to inp minus inn with full swing at ss, or a duty loop with an active integrator whose authority is limited so that it cannot flip a stopped chain.
 
 ## Operating point lost at slow_cold
 

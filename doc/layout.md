@@ -60,25 +60,25 @@ The buffer is drawn from `circuit/buffer.spice`. Every MOS is 0.13 um long.
 
 ## Results
 
-From `signoff run signoff/core.toml` on the layout described above, with the buffer of attempt 58 (`doc/buffer.md`).
+From `signoff run signoff/core.toml` of the committed tree in a fresh clone (inside `.ci/run`), with the buffer of attempt 60 (`doc/buffer.md`). The configuration ends SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | drc (kit KLayout deck) | PASS, no violation |
 | lvs (Magic and Netgen) | PASS |
-| pex | PASS, core.wiring_fF = 471.4 |
+| pex | PASS, core.wiring_fF = 439.4 |
 | core.area_um2 | 7548.8 |
 
-The ring nodes carry 20.0 to 21.4 fF of wiring each, as before the buffer was drawn again, because the input capacitors and the routes to them did not move. Inside each buffer the compact drawing brought the wiring down as follows (fF, mean of the eight buffers, `signoff extract` before and after):
+The ring nodes carry 20.1 to 21.4 fF of wiring each, as before the buffer was drawn again, because the input capacitors and the routes to them did not move. Inside each buffer the compact drawing brought the wiring down as follows (fF, mean of the eight buffers, `signoff extract` before and after):
 
 | Net | Previous drawing | This drawing |
 |---|---|---|
-| bn | 10.2 | 6.1 |
-| bp | 10.2 | 5.0 |
-| gn | 4.6 | 4.2 |
-| gp | 4.9 | 4.3 |
-| cn | 3.0 | 4.0 |
-| vddi | 5.0 | 5.9 |
+| bn | 10.2 | 3.7 |
+| bp | 10.2 | 2.9 |
+| gn | 4.6 | 3.9 |
+| gp | 4.9 | 4.2 |
+| cn | 3.0 | 3.5 |
+| vddi | 5.0 | 5.4 |
 | PHk inside the buffer | 4.3 | 2.5 |
 
 The c lane is longer, because the driver now sits two rows above the predriver, but cn has a stronger driver than bn.
@@ -87,11 +87,11 @@ Core_alone on the extracted layout, from the same run (PMOS mirror with a 320 uA
 
 | Corner | Frequency (GHz) | Worst duty (%) | Phase error (deg) | In order |
 |---|---|---|---|---|
-| typical | 3.44 | 48.6 | 0.87 | yes |
-| slow_cold | 2.47 | 54.1 | 1.06 | yes |
-| slow_hot | 2.51 | 50.9 | 1.01 | yes |
-| fast_cold | 4.19 | 48.2 | 0.92 | yes |
-| fast_hot | 4.24 | 47.9 | 1.04 | yes |
+| typical | 3.42 | 47.7 | 1.03 | yes |
+| slow_cold | 2.46 | 50.8 | 0.81 | yes |
+| slow_hot | 2.50 | 48.6 | 0.93 | yes |
+| fast_cold | 4.14 | 47.7 | 1.15 | yes |
+| fast_hot | 4.19 | 47.8 | 1.28 | yes |
 
 With the previous drawing the selected outputs did not swing full at either slow corner in this bench (61 to 83 % duty).
 
