@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 and a second review of the plan added three cases (13 to 15). The first circuit on transistors was
 then read at a review of its netlists and sign-off waveforms (16 to 21). The change of the VBP
 reference was reviewed before it was built by a reviewer who saw only the specification and the
-changed plan, and who worked its cases on an own bench of the kit's devices (22 to 25). Each finding
+changed plan, and who worked its cases on an own bench of the kit's devices (22 to 25). The buffer
+without a latch was reviewed the same way, but only after it had been built and signed off (26 to
+30); its reviewer drove one buffer pair from pulse sources on its own bench. Each finding
 is kept here with its failing case, its severity, the fix that the circuit carries and the run or
 test that covers it. Figures quoted as results come from the schematic runs named in the last
 column.
@@ -188,3 +190,41 @@ column.
      - minor
      - Not applicable to the built circuit, which has no park/run gates in the bias.
      - ``startup`` at every corner
+   * - 26
+     - Without a latch the self-bias pins each first-stage output's mean to its own trip point, so
+       the duty follows the trip point over VDD. On the reviewer's bench PHk gives 45.5 to 49.8 %
+       over the five corners, a spread wider than the 3 % window of the duty row.
+     - serious
+     - None. The duty row stays unmet with 47.7 to 53.7 % in the macro on the extracted core, and
+       the previous buffer with its latch missed it too (``doc/failures.md``).
+     - ``macro`` at every corner
+   * - 27
+     - After EN every first stage starts far below its trip point, so all eight outputs go high
+       together for about 1 ns before the ring drives them, and the phase spacing settles 2 to 3 ns
+       after EN on the reviewer's bench.
+     - minor
+     - None in the circuit. The start-up measurement takes only the trailing run of cycles in which
+       every output swings full, so the false pulse cannot pass it. No row judges the phase spacing
+       that early.
+     - ``startup`` at every corner
+   * - 28
+     - On a stopped ring with EN high every PHk rests a few tens of millivolts under VDD and the
+       predrivers sit at mid-supply, drawing up to 0.88 mA for a pair at ff and 85 C.
+     - minor
+     - None. A stopped ring with EN high is not an operating state. buffer_quiet shows the quiet
+       high output (at most 4.0 mV of swing).
+     - ``buffer_quiet`` at every corner
+   * - 29
+     - A 50 mV step on VDD moves the slicing level of every buffer, and the duty jumps by 2.4 %
+       for about 1 ns at typical on the reviewer's bench.
+     - minor
+     - None. The shift is common to all eight outputs, so the phase rows do not see it, and no
+       binding row covers supply ripple.
+     - not covered
+   * - 30
+     - PHk now follows the crossing of one ring node alone, so a difference between the edges of
+       complementary nodes enters the spacing of PHk and PHk+4 in full (argued, not simulated).
+     - minor
+     - None. The macro on the extracted core gives 0.95 to 1.32 degrees of worst adjacent-phase
+       error, and phase_sigma stays unmet at 2.88 degrees.
+     - ``macro`` at every corner, ``phase_sigma``

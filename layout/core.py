@@ -411,7 +411,6 @@ def buffer(kit):
         ends = (1.23, 5.29)
 
         # RAILS
-        # vddi stops short of the outer edge, so it never joins the neighbouring buffer's.
         for rail in ("vss", "tie"):
             box(cell, ACTIV, 0.3, BUF_RAIL[rail] - 0.2, HALF_WIDTH - 0.3, BUF_RAIL[rail] + 0.2)
             box(cell, PSD, 0.27, BUF_RAIL[rail] - 0.23, HALF_WIDTH - 0.27, BUF_RAIL[rail] + 0.23)
@@ -421,6 +420,7 @@ def buffer(kit):
                 box(cell, CONT, x - 0.08, BUF_RAIL[rail] - 0.08, x + 0.08, BUF_RAIL[rail] + 0.08)
         for rail in ("vss", "vdd"):
             box(cell, METAL[1], 0, BUF_RAIL[rail] - 0.35, HALF_WIDTH, BUF_RAIL[rail] + 0.35)
+        # vddi stops short of the outer edge, so it never joins the neighbouring buffer's.
         gap = VDDI_GAP if not dummy else (HALF_WIDTH, HALF_WIDTH)
         box(cell, METAL[1], 0.45, BUF_RAIL["vddi"] - 0.3, gap[0], BUF_RAIL["vddi"] + 0.3)
         box(cell, METAL[1], gap[1], BUF_RAIL["vddi"] - 0.3, HALF_WIDTH, BUF_RAIL["vddi"] + 0.3)
