@@ -66,7 +66,7 @@ The project needs the `signoff` command of this machine (`signoff help`), with n
 
 `make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. At typical the duty row misses on the extracted core (48.2 % against 48.5 %, with 4.000 GHz, 0.99 degrees and 7.50 mW met), so `make` ends in that error after about four minutes, and the other corners miss further rows (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list.
 
-`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`, which runs the two configurations side by side. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 30.5 minutes (1,828 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` on the extracted core takes most of it, and half of that is the 30 mismatch samples of the macro bench.
+`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`, which runs the two configurations side by side. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 25.1 minutes (1,505 s), against the 30 minutes that CI aims at. An earlier run of the same circuits took 30.5 minutes while other simulations shared the machine. The sign-off of `signoff/butro.toml` on the extracted core takes most of it, and half of that is the 30 mismatch samples of the macro bench.
 
 ## Layout of the repository
 
