@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/butro.toml
 CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+space := $(subst ,, )
+comma := ,
 
-.PHONY: macro test tables trim buffer settle crossings clean layout
+.PHONY: macro test tables trim buffer settle crossings records datasheet clean layout
 
 # The macro at typical, without the mismatch samples
 macro: layout
@@ -43,6 +45,17 @@ crossings: layout
 		signoff sim signoff/crossings/core.toml core_alone --corner $$corner; \
 		for bench in buffer_quiet startup range; do \
 			signoff sim signoff/crossings/butro.toml $$bench --corner $$corner --samples 0; done; done
+
+# Model records over every code, corner and bank mismatch sample, outside CI. A row that misses in
+# the model run still leaves its model.json, so the records are written and show the miss.
+records: layout
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0
+	-signoff sim signoff/records/bank.toml bank --corner typical --samples 30
+	$(PYTHON) -m butro.records build/signoff/butro.sim.model/spec/model build/signoff/bank.sim.bank/spec/bank
+
+# The datasheet and its plots from the last sign-off run of each configuration
+datasheet:
+	$(PYTHON) -m butro.datasheet build/signoff
 
 clean:
 	rm -rf build

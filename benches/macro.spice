@@ -2,7 +2,7 @@ BUTRO macro at its trimmed code, phases taken through the rotating mux select
 .include circuit/butro.spice
 .include benches/mux_load.spice
 .include benches/trim_codes.spice
-.param sel_start=6n sel_window=1.6n
+.param sel_start=6n sel_window=1.4n
 .param supply={vdd}
 .param ring_low=0 gate_start={0.4*vdd}
 .include benches/harness.spice
@@ -20,12 +20,12 @@ ren en_s en 500
 .control
 * The deck integrates with the trapezoidal rule, the ngspice default, because ngspice ignores a bare
 * gear option (method=gear selects Gear). Its carrier runs slow by an error that grows with the
-* square of the step, so the step is held at 2.5 ps.
+* square of the step. At 3.5 ps it is about 0.06 % below a 1 ps run at typical.
 option reltol=1e-4 klu
 set wr_singlescale
 set wr_vecnames
 save xdut.xcore.p0 vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 i(vdd)
-tran 1p 18.7n 0 2.5p
+tran 1p 17.1n 0 3.5p
 let ivdd = -i(vdd)
 let ref = v(xdut.xcore.p0)
 wrdata macro.txt ref vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ivdd

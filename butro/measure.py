@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 PHASES = [f"ph{k}" for k in range(8)]
+RING_NODES = ["p0", "n1", "p2", "n3", "n0", "p1", "n2", "p3"]  # in phase order
 SELECTS = [f"sel{k}" for k in range(8)]
 MACRO_FIGURES = ["freq_ghz", "phase_error_deg", "phase_rms_deg", "duty_worst_pct", "phases_in_order", "power_mw"]
 CORE_FIGURES = ["freq_ghz", "phase_error_deg", "phase_rms_deg", "duty_worst_pct", "phases_in_order"]
@@ -150,6 +151,15 @@ def reference_cycles(reference, times):
     return (times - reference[slot]) / (reference[slot + 1] - reference[slot])
 
 
+def mean_cycle(cycles, name):
+    """Circular mean of fractions of a cycle, which must not spread more than an eighth about it."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * cycles)))
+    spread = np.abs(np.angle(np.exp(2j * np.pi * cycles - 1j * angle))) / (2 * np.pi)
+    if np.max(spread) > 1 / 8:
+        raise RecordError(f"{name} wanders {np.max(spread) * 360:.1f} deg against the reference within its window")
+    return angle / (2 * np.pi)
+
+
 def high_fraction_lists(taken, high_times, reference):
     """High time of each output over the local reference period."""
     lists = []
@@ -224,12 +234,7 @@ def measure_macro(record, settle_periods=1):
         cycles = []
         for edges in taken[k]:
             cycles.extend(reference_cycles(reference, edges))
-        cycles = np.array(cycles)
-        angle = np.angle(np.mean(np.exp(2j * np.pi * cycles)))
-        spread = np.abs(np.angle(np.exp(2j * np.pi * cycles - 1j * angle))) / (2 * np.pi)
-        if np.max(spread) > 1 / 8:
-            raise RecordError(f"ph{k} wanders {np.max(spread) * 360:.1f} deg against the reference within its window")
-        window_phases.append(angle / (2 * np.pi))
+        window_phases.append(mean_cycle(np.array(cycles), f"ph{k}"))
     period = float(np.mean(np.diff(reference)))
     phases = ((np.array(window_phases) - window_phases[0]) * 360) % 360
     misplaced = [f"ph{k} at {phases[k]:.1f} deg" for k in range(1, 8) if abs(phases[k] - 45 * k) >= 22.5]
@@ -308,6 +313,81 @@ def measure_startup(record, reference=None, reference_skip_ns=0.0):
         raise RecordError(f"no cycle starts {SETTLE_WINDOW * 1e9:g} ns after the enable")
     figures["freq_settle_pct"] = 100 * float(np.max(np.abs(error[late])))
     return {name: float(value) for name, value in figures.items()}
+
+
+# CORE ON ONE STEP OF A BENCH CURRENT
+
+def level_edges(record, start, end):
+    """Rising crossings of P0 at mid-swing between start and end, which must be regular."""
+    record = as_record(record)
+    t = record["time"]
+    if not t[0] <= start < end <= t[-1]:
+        raise RecordError(f"record of {t[0] * 1e9:.3g} to {t[-1] * 1e9:.3g} ns does not hold "
+                          f"{start * 1e9:.3g} to {end * 1e9:.3g} ns")
+    inside = (t >= start) & (t <= end)
+    wave = record["p0"]
+    reference = crossings(t, wave, (wave[inside].min() + wave[inside].max()) / 2, True)
+    reference = reference[(reference >= start) & (reference <= end)]
+    if len(reference) < 4:
+        raise RecordError(f"p0 completes {max(len(reference) - 1, 0)} cycles between {start * 1e9:.3g} and "
+                          f"{end * 1e9:.3g} ns, three are needed")
+    periods = np.diff(reference)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
+        raise RecordError("p0 has extra or missing rising crossings")
+    return reference
+
+
+def measure_carrier(record, start, end):
+    """Carrier, current, VR and P0 slew over whole cycles of P0 between start and end."""
+    record = as_record(record)
+    require(record, ["vr", "ibench", "p0"])
+    reference = level_edges(record, start, end)
+    t = record["time"]
+    first, last = reference[0], reference[-1]
+    slopes = np.interp(reference, t[1:], np.diff(record["p0"]) / np.diff(t))
+    return {
+        "freq_hz": (len(reference) - 1) / (last - first),
+        "current_a": time_average(t, record["ibench"], first, last),
+        "vr_v": time_average(t, record["vr"], first, last),
+        "slew_v_per_s": float(np.mean(np.abs(slopes))),
+    }
+
+
+def measure_phases(record, start, end):
+    """Each ring node's rising crossing as a fraction of the period after P0, in phase order, and each
+    buffer's delay from its node to PHk at VDD/2, over whole cycles of P0 between start and end."""
+    record = as_record(record)
+    require(record, ["vdd", *RING_NODES, *PHASES])
+    reference = level_edges(record, start, end)
+    t = record["time"]
+    first, last = reference[0], reference[-1]
+    period = (last - first) / (len(reference) - 1)
+    region = (t >= first) & (t <= last)
+    vdd = supply(record)
+
+    problems = []
+    node_phase, output_phase = [], []
+    for node, output in zip(RING_NODES, PHASES):
+        if record[output][region].min() > SWING_LOW * vdd or record[output][region].max() < SWING_HIGH * vdd:
+            problems.append(f"{output} does not swing full")
+            continue
+        wave = record[node][region]
+        for name, level, phases in ((node, (wave.min() + wave.max()) / 2, node_phase), (output, vdd / 2, output_phase)):
+            found = crossings(t, record[name], level, True)
+            found = found[(found >= first) & (found <= last)]
+            if len(found) < len(reference) - 2 or np.any(np.abs(np.diff(found) / period - 1) > 0.25):
+                problems.append(f"{name} does not rise once a cycle")
+                break
+            phases.append(mean_cycle(reference_cycles(reference, found), name) % 1)
+    if problems:
+        raise PhaseOrderError("; ".join(problems))
+    slots = np.arange(8) / 8
+    offsets = (np.array(node_phase) - slots + 0.5) % 1 - 0.5
+    misplaced = [f"{name} at {360 * phase:.1f} deg" for name, phase, offset in zip(RING_NODES, node_phase, offsets)
+                 if abs(offset) >= 1 / 16]
+    if misplaced:
+        raise PhaseOrderError("ring nodes out of phase order: " + ", ".join(misplaced))
+    return {"node_phase": slots + offsets, "buffer_delay_s": ((np.array(output_phase) - np.array(node_phase)) % 1) * period}
 
 
 # PLAIN FREQUENCY

@@ -1,12 +1,13 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from butro import decks, measure, trim
+from butro import characterise, decks, measure, trim
 
 SETTLE_NS = 6.0
-STOP_NS = 9.0
+STOP_NS = 8.0
 
 
 def committed_code(process_id):
@@ -37,6 +38,7 @@ def transistor_frequency(header, netlist, folder):
 def main():
     header, netlist, folder = decks.signoff_environment()
     process_id = int(float(os.environ.get("SIGNOFF_PROCESS_ID", "nan")))
+    vdd = float(os.environ["SIGNOFF_VDD"])
     seen = {}
     frequency = transistor_frequency(header, netlist, folder)
 
@@ -45,10 +47,34 @@ def main():
             seen[pvt, acq] = frequency(pvt, acq)
         return seen[pvt, acq]
 
-    # Simulation noise is far below the 2 MHz ACQ step, so only larger drops count as gaps.
-    result = trim.search(measured, noise_hz=0.5e6)
-    for pvt, acq, hz in result.visited:
-        print(f"visited PVT {pvt:2d} ACQ {acq:2d}: {hz / 1e9:.5f} GHz", file=sys.stderr)
+    # The model's block benches run beside the transistor search, each in its own folder.
+    with ThreadPoolExecutor(1) as pool:
+        future = pool.submit(characterise.model, header, netlist, folder / "model", "trim", vdd)
+        # Simulation noise is far below the 2 MHz ACQ step, so only larger drops count as gaps.
+        result = trim.search(measured, noise_hz=0.5e6)
+        model = future.result()
+    model.save(folder / "model.json")
+
+    # MODEL AGAINST TRANSISTORS
+    with open(folder / "visited.csv", "w") as table:
+        table.write("pvt,acq,transistor_hz,model_hz\n")
+        errors = []
+        for pvt, acq, hz in result.visited:
+            predicted = model.frequency(pvt, acq)[0]
+            errors.append(abs(predicted / hz - 1))
+            table.write(f"{pvt},{acq},{hz:.6e},{predicted:.6e}\n")
+            print(f"visited PVT {pvt:2d} ACQ {acq:2d}: {hz / 1e9:.5f} GHz, model {predicted / 1e9:.5f} GHz",
+                  file=sys.stderr)
+    print(f"model_error_pct = {100 * max(errors):.6g}")
+
+    # The production search on the model alone, confirmed on transistors at the code that it chose
+    chosen = trim.search(lambda pvt, acq: model.frequency(pvt, acq)[0])
+    print(f"model_pvt = {chosen.pvt}")
+    print(f"model_acq = {chosen.acq}")
+    print(f"model_code_error_pct = {abs(100 * (measured(chosen.pvt, chosen.acq) / trim.TARGET_HZ - 1)):.6g}")
+    if not chosen.ok:
+        print(f"trim: search on the model failed at PVT {chosen.pvt}, ACQ {chosen.acq}: {chosen.reason}",
+              file=sys.stderr)
 
     pvt, acq = committed_code(process_id)
     committed = measured(pvt, acq)
@@ -68,6 +94,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (decks.SimulationError, measure.RecordError, trim.TrimError) as error:
+    except (decks.SimulationError, measure.RecordError, trim.TrimError, KeyError, ValueError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         sys.exit(1)

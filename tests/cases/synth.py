@@ -100,3 +100,25 @@ def startup_columns(enable=10e-9, period=250e-12, cycles=100, full_cycle=12, bum
         "idle_ua": 3.0,
     }
     return columns, expected
+
+
+# CORE ON A BENCH CURRENT
+
+RING_ORDER = ["p0", "n1", "p2", "n3", "n0", "p1", "n2", "p3"]
+
+
+def ring_columns(freq=4e9, stop=3e-9, vr=1.0, current=3e-3, node_offsets=None, delays=None, seed=3):
+    """Ring nodes swinging 0 to VR in phase order, each offset from k/8 by a fraction of a period, and
+    PHk following node k after its buffer delay."""
+    period = 1 / freq
+    t = time_grid(stop, seed)
+    cycles = freq * t
+    node_offsets = node_offsets or {}
+    delays = delays or {}
+    columns = {"time": t, "vdd": np.full_like(t, VDD), "vr": np.full_like(t, vr),
+               "ibench": current * (1 + 0.05 * np.sin(2 * np.pi * 8 * cycles))}
+    for k, name in enumerate(RING_ORDER):
+        shift = k / 8 + node_offsets.get(name, 0.0)
+        columns[name] = vr * square(cycles - shift, period)
+        columns[f"ph{k}"] = VDD * square(cycles - shift - delays.get(k, 100e-12) * freq, period)
+    return columns

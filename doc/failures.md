@@ -155,6 +155,12 @@ After the buffer's predriver and driver were resized, the operating point at ss 
 
 The benches asked for Gear integration with `option gear`, which ngspice-45 ignores inside a control block: the option listing reports the trapezoidal rule, and a macro run at 4 ps with `option gear` gave the same figures to the last digit as one with `method=trap`. Every figure so far therefore came from the trapezoidal rule. The option is gone. The trapezoidal carrier error grows with the square of the step, so the step of the macro bench was chosen by its error against a 1 ps run at typical: 2 ps gave 0.015 % and 2.5 ps gave 0.026 % below it, and 4 ps 0.074 %. The macro bench now steps at 2.5 ps with ngspice's KLU solver, which takes 22 % less time than 2 ps. The start-up bench steps at 6 ps, because both of its runs share the step and its settling figure compares them.
 
+With the model and the planted faults in CI, the macro bench went to 3.5 ps and 1.4 ns select windows to save time. Against 2.5 ps with the same windows, the carrier fell by at most 0.03 %, the phase error moved by at most 0.03 degree and the duty by at most 0.01 point at typical and slow_cold, in 15 % less time (`signoff sim` of the macro bench, extracted core). 1.2 ns windows left ph2 and ph6 with two rises in their windows at slow_cold, where the trimmed carrier is 3.23 GHz, so the windows stayed at 1.4 ns.
+
 ## Buffer oscillation at a corner crossing
 
 With a 20 kohm bias resistor (attempt 58 of `doc/buffer.md`) the buffer met every sign-off row that it met before, but a buffer enabled on a stopped ring swung its output from 0 to 1.33 V at ff, 1.32 V and 0 C with rhigh, rppd and cap_cmim at wcs (buffer_quiet at the crossing fast_slow_passives). At the five sign-off corners the same bench stayed within 57 mV. We read it as the latch between bn and bp outweighing the self-bias once the larger resistor loads the first stage less, so that the coupling node and the latch form a relaxation oscillator; no further run checked that reading. With 10 kohm the bench holds within 0.5 mV at that crossing, but the drawn buffer loses full swing at both slow corners again (attempt 59). A latch PMOS at half width still oscillates. Without the latch the bench holds within 4 mV at every corner and crossing, and the macro swings full at every corner, so the latch went and the resistor stays at 20 kohm (attempt 60).
+
+## Model staircase placed from the bank alone
+
+The first model bench fed the core a staircase of six currents from 0.95 times the base group's current at VDD - 30 mV to 1.03 times the whole bank's saturated current, both read from the bank sweeps. It built the model at typical only (sign-off run of the model bench, extracted core). At slow_cold and slow_hot the upper steps drove VR to 1.35 to 1.56 V, far above any code's VR, where the buffers no longer swing full. At fast_cold and fast_hot the lower steps, near 1 mA, left P0 without regular crossings. At slow_cold one output's crossing fell on the window's edge, so it counted 14 rises in 13 cycles. The cause was that the bank sits deep in triode at the slow corners (the highest code's current is 3.6 mA against 7.9 mA saturated at slow_cold) and in saturation at the fast ones, so the bank alone cannot tell where the codes' currents lie. The bench now runs a short probe at two currents first, solves the lowest and the highest code against it, and places five steps from 0.92 times the one to 1.06 times the other. Each output is taken over whole cycles of P0 with a check for one regular rise a cycle, not an exact count, and a step whose outputs do not swing full keeps its carrier and loses only its phases. The model then built at all five corners.
