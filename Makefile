@@ -53,7 +53,7 @@ records: layout
 	-signoff sim signoff/records/bank.toml bank --corner typical --samples 30
 	$(PYTHON) -m butro.records build/signoff/butro.sim.model/spec/model build/signoff/bank.sim.bank/spec/bank
 
-# The datasheet and its plots from the last sign-off run of each configuration
+# The datasheet and its plots from the last sign-off run of each configuration, after make records
 datasheet:
 	$(PYTHON) -m butro.datasheet build/signoff
 

@@ -1,6 +1,6 @@
 BUTRO core alone, VR fed by a bench current, phases taken through the rotating mux select
 .include benches/mux_load.spice
-.param sel_start=3n sel_window=2n
+.param sel_start=3n sel_window=1.7n
 .param supply={vdd}
 vdd vdd 0 {vdd}
 
@@ -53,9 +53,9 @@ option reltol=1e-4 klu
 set wr_singlescale
 set wr_vecnames
 save xdut.p0 vdd vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-tran 1p 18.9n 0 2p
+tran 1p 16.5n 0 3.5p
 let ref = v(xdut.p0)
 wrdata core_alone.txt ref vdd vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-meas tran vr_mean avg v(vr) from=3n to=18.9n
+meas tran vr_mean avg v(vr) from=3n to=16.5n
 .endc
 .end

@@ -17,14 +17,14 @@ option reltol=1e-4 klu
 set wr_singlescale
 set wr_vecnames
 save vdd ph0 xdut.vr xdut.vrn
-tran 1p 9n 0 4p
+tran 1p 8n 0 4p
 let vr = v(xdut.vr)
 let vrn = v(xdut.vrn)
 wrdata range_lowest.txt vdd ph0 vr vrn
 alterparam pvt_code=31
 alterparam acq_code=63
 reset
-tran 1p 9n 0 4p
+tran 1p 8n 0 4p
 let vr = v(xdut.vr)
 let vrn = v(xdut.vrn)
 wrdata range_highest.txt vdd ph0 vr vrn

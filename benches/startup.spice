@@ -31,7 +31,7 @@ wrdata startup.txt vdd en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ivdd
 alterparam idle_high=1
 alterparam t_enable=0.3n
 reset
-tran 1p 20n 0 6p
+tran 1p 16n 0 6p
 wrdata startup_settled.txt vdd ph0
 .endc
 .end

@@ -10,16 +10,16 @@ from butro.trim import ACQ_BITS, PVT_BITS
 VR_STEP = 0.005
 RING_STEPS = 5
 FIRST_SETTLE_NS = 3.0  # enable, start and the first VR settling
-SETTLE_NS = 1.2  # about eight VR time constants after a current step
-WINDOW_NS = 2.0
+SETTLE_NS = 1.0  # about six VR time constants after a current step
+WINDOW_NS = 1.6
 NOISE_LOAD = "25f"  # next NMOS and PMOS gates, two buffer inputs, park and wire
 
 
 def code_sources(pvt, acq):
-    """Static trim pins for one code."""
-    lines = [f"vpvt{bit} pvt{bit} 0 {{vdd * {(pvt >> bit) & 1}}}" for bit in range(PVT_BITS)]
-    lines += [f"vacq{bit} acq{bit} 0 {{vdd * {(acq >> bit) & 1}}}" for bit in range(ACQ_BITS)]
-    return "\n".join(lines)
+    """Static trim pins for one code, each through its pad's driver resistance."""
+    pins = [(f"pvt{bit}", (pvt >> bit) & 1) for bit in range(PVT_BITS)]
+    pins += [(f"acq{bit}", (acq >> bit) & 1) for bit in range(ACQ_BITS)]
+    return "\n".join(f"v{pin} {pin}_s 0 {{vdd * {level}}}\nr{pin} {pin}_s {pin} 1k" for pin, level in pins)
 
 
 def configurations():

@@ -132,32 +132,38 @@ def folder(run, bench, corner):
     return path
 
 
-def plot_codes(run, plots, plt):
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def plot_codes(run, models, plots, plt):
     figure, axes = plt.subplots(1, 2, figsize=(10, 3.8))
     code = np.arange(2 ** (PVT_BITS + ACQ_BITS))
-    for corner in CORNERS:
-        model = Model.load(folder(run, "model", corner) / "model.json")
-        line, = axes[0].plot(code, model.frequency_table().ravel() * 1e-9, linewidth=0.7, label=corner)
-        low = measure.measure_range(*(folder(run, "range", corner) / f"range_{end}.txt" for end in ("lowest", "highest")),
-                                    skip_ns=6)
-        axes[0].plot([code[0], code[-1]], [low["f_lowest_ghz"], low["f_highest_ghz"]], "o", color=line.get_color())
-    axes[0].set(xlabel="code, 64 x PVT + ACQ", ylabel="frequency (GHz)",
-                title="Model at every corner, range bench at both ends")
-    axes[0].legend(fontsize=7)
     for corner, process in TRIM_CORNERS.items():
         trim = folder(run, "trim", f"{corner}_temp_27_vdd_1.2")
         model = Model.load(trim / "model.json")
         visited = np.genfromtxt(trim / "visited.csv", delimiter=",", names=True)
         index = visited["pvt"] * 2 ** ACQ_BITS + visited["acq"]
-        line, = axes[1].plot(code, model.frequency_table().ravel() * 1e-9, linewidth=0.7, label=f"{process} model")
-        axes[1].plot(index, visited["transistor_hz"] * 1e-9, "o", markersize=4, color=line.get_color(),
+        line, = axes[0].plot(code, model.frequency_table().ravel() * 1e-9, linewidth=0.7, label=f"{process} model")
+        axes[0].plot(index, visited["transistor_hz"] * 1e-9, "o", markersize=4, color=line.get_color(),
                      label=f"{process} transistors")
-    axes[1].axhline(4.0, color="black", linewidth=0.5, linestyle=":")
-    axes[1].set(xlabel="code, 64 x PVT + ACQ", ylabel="frequency (GHz)", title="Trim search at 1.2 V, 27 C")
+    axes[0].axhline(4.0, color="black", linewidth=0.5, linestyle=":")
+    axes[0].set(xlabel="code, 64 x PVT + ACQ", ylabel="frequency (GHz)", title="Trim search at 1.2 V, 27 C")
+    axes[0].legend(fontsize=7)
+    for corner in CORNERS:
+        path = models / corner / "model.json"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no model at {corner}; run make records first")
+        line, = axes[1].plot(code, Model.load(path).frequency_table().ravel() * 1e-9, linewidth=0.7, label=corner)
+        ends = measure.measure_range(*(folder(run, "range", corner) / f"range_{end}.txt" for end in ("lowest", "highest")),
+                                     skip_ns=6)
+        axes[1].plot([code[0], code[-1]], [ends["f_lowest_ghz"], ends["f_highest_ghz"]], "o", color=line.get_color())
+    axes[1].set(xlabel="code, 64 x PVT + ACQ", ylabel="frequency (GHz)",
+                title="Model at every corner, range bench at both ends")
     axes[1].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(plots / "frequency_code.png", dpi=80)
-    plt.close(figure)
+    save(plt, figure, plots / "frequency_code.png")
 
 
 def plot_phase_duty(run, plots, plt):
@@ -172,9 +178,7 @@ def plot_phase_duty(run, plots, plt):
     axes[1].axhspan(48.5, 51.5, color="green", alpha=0.08)
     axes[1].set(xlabel="output PHk", ylabel="duty (%)", title="Duty cycle")
     axes[1].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(plots / "phase_duty.png", dpi=80)
-    plt.close(figure)
+    save(plt, figure, plots / "phase_duty.png")
 
 
 def plot_sigma(run, plots, plt):
@@ -185,9 +189,7 @@ def plot_sigma(run, plots, plt):
     axis.axvline(2, color="red", linewidth=0.8, label="limit of the mean")
     axis.set(xlabel="rms adjacent-phase error (deg)", ylabel="samples", title=f"{len(samples)} mismatch samples, typical")
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(plots / "phase_sigma.png", dpi=80)
-    plt.close(figure)
+    save(plt, figure, plots / "phase_sigma.png")
 
 
 def plot_startup(run, plots, plt):
@@ -197,18 +199,17 @@ def plot_startup(run, plots, plt):
     axis.plot(t, record["en"], color="black", linewidth=1, label="EN")
     for k in range(8):
         axis.plot(t, record[f"ph{k}"], linewidth=0.6, label=f"PH{k}" if k in (0, 7) else None)
-    axis.set(xlim=(0, 8), xlabel="time (ns)", ylabel="V", title="Start-up after a long idle, typical")
+    axis.set(xlim=(0.8, 3.6), xlabel="time (ns)", ylabel="V", title="Start-up after a long idle, typical")
     axis.legend(fontsize=7, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(plots / "startup.png", dpi=80)
-    plt.close(figure)
+    save(plt, figure, plots / "startup.png")
 
 
 def plot_supply_temperature(run, plots, plt):
     supply = folder(run, "supply", "typical")
     figures = measure.measure_supply(supply / "supply_nominal.txt", [supply / "supply_low.txt", supply / "supply_high.txt"],
                                      skip_ns=6)
-    volts = sorted(float(name[5:-4].replace("v", ".")) for name in figures if name.startswith("freq_"))
+    volts = sorted(float(name[5:-4].replace("v", ".")) for name in figures
+                   if name.startswith("freq_") and name.endswith("_ghz"))
     ghz = [figures[f"freq_{volt:.2f}".replace(".", "v") + "_ghz"] for volt in volts]
     log = (folder(run, "drift", "typical") / "command.log").read_text()
     drift = {int(line.split("_")[1][:-1]): float(line.split("=")[1]) for line in log.splitlines()
@@ -220,9 +221,7 @@ def plot_supply_temperature(run, plots, plt):
     axes[0].set(xlabel="VDD (V)", ylabel="frequency (GHz)", title="Supply, typical, committed code")
     axes[1].plot(sorted(drift), [drift[key] for key in sorted(drift)], "o-")
     axes[1].set(xlabel="temperature (C)", ylabel="frequency (GHz)", title="Temperature, tt, 1.2 V, committed code")
-    figure.tight_layout()
-    figure.savefig(plots / "supply_temperature.png", dpi=80)
-    plt.close(figure)
+    save(plt, figure, plots / "supply_temperature.png")
 
 
 # DOCUMENT
@@ -257,6 +256,8 @@ def write(build, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m butro.datasheet")
     parser.add_argument("build", type=Path, help="the sign-off output folder, holding butro/ and core/")
+    parser.add_argument("--models", type=Path, default=ROOT / "build/signoff/butro.sim.model/spec/model",
+                        help="the model bench's runs at every corner, from make records")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
@@ -267,7 +268,7 @@ def main(argv=None):
     run = args.build / "butro"
     try:
         write(args.build, ROOT / "doc/datasheet.md")
-        plot_codes(run, plots, plt)
+        plot_codes(run, args.models, plots, plt)
         plot_phase_duty(run, plots, plt)
         plot_sigma(run, plots, plt)
         plot_startup(run, plots, plt)

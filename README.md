@@ -9,7 +9,7 @@ BUTRO is an eight-phase, current-trimmed 4.00 GHz ring oscillator hard macro on 
 
 ## Results
 
-The macro rows come from one `signoff run signoff/butro.toml` of the committed tree in a fresh clone (the run inside `.ci/run`), with the core (ring and buffers) simulated from its extracted layout and the bias, bank and enable from their schematics. The core's own row comes from one `signoff run signoff/core.toml` of the same layout. Schematic figures are named as such and come from the runs recorded in `doc/failures.md`. Every row that is not met is listed in `signoff/pending` with its reason.
+The macro rows come from one `signoff run signoff/butro.toml` of the committed tree in a fresh clone (the run inside `.ci/run`), with the core (ring and buffers) simulated from its extracted layout and the bias, bank and enable from their schematics. The core's own row comes from one `signoff run signoff/core.toml` of the same layout. Model figures come from the model bench and the trim bench of the same run. Schematic figures are named as such and come from the runs recorded in `doc/failures.md`. Every row that is not met is listed in `signoff/pending` with its reason. The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives every row with its worst corner and the main curves, made by `make datasheet` from that run.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -35,11 +35,23 @@ The macro rows come from one `signoff run signoff/butro.toml` of the committed t
 
 Drawing the core cost more than its schematic had estimated. Each ring node carries about 20 fF of extracted wiring against the 5 fF estimate, half of it inside the delay cell, so the drawn ring runs about 15 % slower, the typical code rose from PVT 13 to PVT 21, and the slow process no longer trims to 4.00 GHz. The buffers lost full swing at the slow corners once drawn, because of their own wiring. They were drawn again with the inverter and predriver of each side around one short b lane, which halved the wiring there, and resized with a stronger predriver and driver, a 20 kohm bias resistor and no latch between the two first stages. With that the macro swings full at every corner (`doc/buffer.md`, attempts 53 to 60). On the schematic the macro met function at every corner, phase error, start-up, power and 2.17 % supply pushing (`doc/failures.md`, `doc/startup.md`). The layout and its phase-skew fix are described in `doc/layout.md`, the buffer attempts in `doc/buffer.md`, and the runs at the corner crossings in `doc/crossings.md`.
 
+The model (`doc/model.md`) predicts the carrier, the adjacent-phase error and the jitter at any code from three block benches at the same corner: the bias and bank alone with VR forced, the extracted core and its enable on a staircase of bench currents, and the delay cell's `.noise`. At each code it finds the ring current that the bank delivers at the ring's own VR. Over every code that the trim search visits, its frequency lies within MODEL_ERR of the transistor runs (model_agreement). `make records` runs it over all 2048 codes at every corner and over 30 mismatch samples of the bank (`doc/records.md`).
+
 The phase noise is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the device noise current and node capacitance of one delay cell from `.noise` and `.ac`, turns them into a white period jitter over one node transition and gives the 1/f^2 skirt at 10 MHz. Flicker noise is not in it.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine (`signoff help`), with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/butro.toml` judges every row of the specification at five corners and with 30 fixed-seed mismatch samples at typical. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its figure and reason.
+
+Three planted faults, each a `[[fault]]` entry with a patch under `tests/faults/` whose first lines say that it is a deliberate test bug, show that the sign-off catches a plausible slip. signoff applies each to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `acq_unit_width` | one unit of ACQ bit 5 drawn at 17.3 um instead of 1.73 um | the model's largest ACQ step, row acq_lsb |
+| `buffer_bias_from_output` | the N side's bias resistor returned from the driver output | row buffer_stability |
+| `far_strip_via` | the via stack at the far end of each ring-node strip left out of the core's layout | LVS of the core |
+
+BUTRO has no synthesised logic, because the trim bits are pins and the trim search runs on the tester. So there is no logic fault and no OpenROAD flow.
 
 ## Ports
 
@@ -63,6 +75,8 @@ The project needs the `signoff` command of this machine (`signoff help`), with n
 | `make buffer` | the buffer alone at every corner and at VR 0.6 and 1.0 V (`doc/buffer.md`) |
 | `make settle` | the start-up bench at every corner (`doc/startup.md`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) |
+| `make records` | the model over every code at every corner and the trim over 30 mismatch samples of the bank (`doc/records.md`) |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of each configuration in `build/signoff/` |
 
 `make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. At typical the duty row misses on the extracted core (48.2 % against 48.5 %, with 4.000 GHz, 0.99 degrees and 7.50 mW met), so `make` ends in that error after about four minutes, and the other corners miss further rows (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list.
 
@@ -75,8 +89,8 @@ The project needs the `signoff` command of this machine (`signoff help`), with n
 | `circuit/` | one block a file: delay_cell, ring, bank, bias, buffer, enable, and the levels core and butro |
 | `layout/` | the gdstk script that draws the core (`doc/layout.md`) |
 | `benches/` | ngspice decks, the shared harness with the mux load, and the committed trim codes |
-| `butro/` | waveform measurement, trim search and the command benches for trim, noise and drift |
+| `butro/` | waveform measurement, the model and its block benches, the trim search, the command benches for model, trim, noise and drift, and the records and datasheet generators |
 | `sizing/` | scripts that generate the sizing tables |
-| `signoff/` | the configuration, the copied limits and the list of open items |
+| `signoff/` | the configurations, the copied limits, the list of open items, and the configurations run outside CI in `crossings/` and `records/` |
 | `doc/` | design notes, the review table and the notes on design failures |
-| `tests/` | pytest cases, with the synthetic records in `tests/cases/` |
+| `tests/` | pytest cases, with the synthetic records in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -33,11 +33,15 @@ Every row that is not met stays in `signoff/pending` with its best figure and re
 
 ## Frequency against code
 
-The model at every corner over all 2048 codes, with the range bench's transistor runs at both ends, and the trim search at each process with its transistor runs over the model of the same corner.
+On the left, the trim search at each process at 1.2 V and 27 C, with its transistor runs over the model that the same trim bench built. On the right, the model at every corner over all 2048 codes, from `make records`, with the range bench's transistor runs at both ends from the sign-off run.
 
 ![Frequency against code](plots/frequency_code.png)
 
-The model records over every code and over mismatch samples of the bank are in `doc/records.md` (`make records`), and the model itself in `doc/model.md`.
+The model records over every code and over mismatch samples of the bank come from `make records`, which runs the model bench at every corner and the bank over 30 fixed-seed samples with `signoff sim` apart from the sign-off run. Their tables are in `doc/records.md` and the model itself is described in `doc/model.md`.
+
+![Model over every code and the PVT steps](plots/model_codes.png)
+
+![Trim on the model over bank mismatch](plots/model_mismatch.png)
 
 ## Phase error and duty cycle
 

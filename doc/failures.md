@@ -73,6 +73,18 @@ Attempt 2 is kept. A smaller park device and a lower footer drop are free at typ
 
 The row stays unmet at the slow corners with 3.55 GHz at slow_hot as the best figure of the committed design. Reaching 4.4 GHz there needs about 24 % more speed from a ring that is within 10 % of the 3.94 GHz that the sizing sweep found for any loaded ring.
 
+## trimmed_frequency and committed_trim
+
+After trim each process must run at 4.00 GHz within 0.5 % at 1.2 V and 27 C. On the schematic ss trimmed to 0.038 %. On the extracted core the highest code at ss falls short of 4.00 GHz, so the search ends at PVT 31, ACQ 63 and both rows miss there, while tt and ff are met. The figures of the row since the core was drawn:
+
+| Change | Run | Highest code at ss | Error at ss |
+|---|---|---|---|
+| first drawing of the core, retrimmed | sign-off run, extracted | 3.81 GHz | 4.85 % |
+| quarter-size inp side of the buffer (buffer attempt 47), retrimmed | sign-off run, extracted | 3.85 GHz | 3.71 % |
+| buffer drawn again with a short b lane and no latch (buffer attempts 53 to 60), retrimmed | sign-off run, extracted | 3.84 GHz | 3.99 % |
+
+None of these changes aimed at the ring's speed. The lever is the node load of the drawn core, about 20 fF of wiring on each ring node against the 5 fF estimated (`doc/layout.md`), and the rows stay open with 3.99 % until the load is cut.
+
 ## phase_sigma
 
 The 30 fixed-seed samples at typical give a mean rms adjacent-phase error of 3.8 degrees against 2 degrees (macro bench). Single samples show errors of up to 10 degrees that alternate in sign along the phase order. This is not fixed. Two attempts, each over 8 samples at typical, missed:
