@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save vdd en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 i(vdd)
 * Both runs take the same step, so its carrier error cancels in the settling figure.
-tran 1p 24n 0 6p
+tran 1p 20n 0 6p
 let ivdd = -i(vdd)
 wrdata startup.txt vdd en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ivdd
 alterparam idle_high=1

@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +10,7 @@ from butro.trim import ACQ_BITS, PVT_BITS
 
 VR_STEP = 0.005
 RING_STEPS = 5
-FIRST_SETTLE_NS = 3.0  # enable, start and the first VR settling
-SETTLE_NS = 1.0  # about six VR time constants after a current step
+SETTLE_NS = 3.0  # enable, start and VR settling
 WINDOW_NS = 1.6
 NOISE_LOAD = "25f"  # next NMOS and PMOS gates, two buffer inputs, park and wire
 
@@ -69,27 +69,11 @@ def bank(header, netlist, folder, vdd):
 
 # CORE ON A BENCH CURRENT
 
-def step_times(count):
-    """Start and end of each measuring window of the staircase, s."""
-    windows, start = [], FIRST_SETTLE_NS
-    for _ in range(count):
-        windows.append((start * 1e-9, (start + WINDOW_NS) * 1e-9))
-        start += WINDOW_NS + SETTLE_NS
-    return windows
-
-
-def staircase(currents, windows):
-    points = [(0.0, currents[0])]
-    for (_, end), previous, current in zip(windows, currents, currents[1:]):
-        points += [(end, previous), (end + 0.1e-9, current)]
-    return " ".join(f"{time * 1e9:.4f}n {current:.6g}" for time, current in points)
-
-
-def ring_deck(header, netlist, currents, windows, name):
+def level_deck(header, netlist, current, name):
     nodes = " ".join(measure.RING_NODES)
     names = "\n".join(f"let {node} = v(xcore.{node})" for node in measure.RING_NODES)
     gates = "\n".join(f".ic v(xcore.xb{k}_gp)={{0.4*vdd}} v(xcore.xb{k}_gn)={{0.4*vdd}}" for k in range(8))
-    return f"""BUTRO core and enable on a staircase of bench currents
+    return f"""BUTRO core and enable on a bench current of {current * 1e3:.4f} mA
 {Path(header).read_text()}
 .include "{netlist}"
 .include "{decks.ROOT / 'benches/mux_load.spice'}"
@@ -106,7 +90,7 @@ xcore ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vr vrn park parkb enb vdd 0 core
 * BENCH CURRENT
 * A Norton source of 10 kohm stands in for the bank's output resistance. The meter reads what the
 * ring draws, whatever the shunt adds.
-ibench vdd vrs pwl({staircase(currents, windows)})
+ibench vdd vrs dc {current:.6g}
 rbench vdd vrs 10k
 vmeter vrs vr 0
 
@@ -121,7 +105,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save vdd vr i(vmeter) ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {' '.join(f'xcore.{node}' for node in measure.RING_NODES)}
-tran 1p {windows[-1][1] * 1e9 + 0.01:.4f}n 0 4p
+tran 1p {SETTLE_NS + WINDOW_NS + 0.01:.4f}n 0 4p
 let ibench = i(vmeter)
 {names}
 wrdata {name}.txt vdd vr ibench {nodes} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
@@ -130,10 +114,18 @@ wrdata {name}.txt vdd vr ibench {nodes} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 """
 
 
-def run_staircase(header, netlist, folder, name, currents):
-    windows = step_times(len(currents))
-    decks.run_deck(ring_deck(header, netlist, currents, windows, name), folder, name)
-    return measure.read_record(Path(folder) / f"{name}.txt"), windows
+def run_levels(header, netlist, folder, prefix, currents, workers):
+    """One run a bench current, each in the same folder under its own name, measured over WINDOW_NS
+    after SETTLE_NS. The runs are independent, so they may go side by side."""
+    def run(item):
+        index, current = item
+        name = f"{prefix}_{index}"
+        decks.run_deck(level_deck(header, netlist, current, name), folder, name)
+        return measure.read_record(Path(folder) / f"{name}.txt")
+
+    window = (SETTLE_NS * 1e-9, (SETTLE_NS + WINDOW_NS) * 1e-9)
+    with ThreadPoolExecutor(workers) as pool:
+        return [(record, window) for record in pool.map(run, enumerate(currents))]
 
 
 def ring_span(bank_model, probe):
@@ -143,23 +135,22 @@ def ring_span(bank_model, probe):
     return current
 
 
-def ring(header, netlist, folder, bank_model, vdd):
-    """The core on a staircase that spans the codes' currents. A first run at two currents near the
-    lowest and the highest code places the steps, because the bank sits deep in triode at the slow
-    corners and in saturation at the fast ones."""
+def ring(header, netlist, folder, bank_model, vdd, workers=1):
+    """The core at bench currents that span the codes' currents. Two first runs near the lowest and the
+    highest code place the others, because the bank sits deep in triode at the slow corners and in
+    saturation at the fast ones."""
     saturated = lambda pvt, acq: bank_model.current(pvt, acq, vdd - 0.25)[0]
     probe_currents = [0.8 * saturated(0, 0), 0.6 * saturated(2 ** PVT_BITS - 1, 2 ** ACQ_BITS - 1)]
-    record, windows = run_staircase(header, netlist, folder, "probe", probe_currents)
-    levels = [measure.measure_carrier(record, *window) for window in windows]
+    levels = [measure.measure_carrier(record, *window)
+              for record, window in run_levels(header, netlist, folder, "probe", probe_currents, workers)]
     column = lambda name: np.array([level[name] for level in levels])
     unknown = np.full((len(levels), 8), np.nan)
     probe = Ring(column("current_a"), column("vr_v"), column("freq_hz"), column("slew_v_per_s"), unknown, unknown)
     lowest, highest = ring_span(bank_model, probe)
 
-    record, windows = run_staircase(header, netlist, folder, "ring",
-                                    np.geomspace(0.92 * lowest, 1.06 * highest, RING_STEPS))
+    currents = np.geomspace(0.92 * lowest, 1.06 * highest, RING_STEPS)
     levels, skipped = [], []
-    for window in windows:
+    for record, window in run_levels(header, netlist, folder, "level", currents, workers):
         level = measure.measure_carrier(record, *window)
         try:
             level.update(measure.measure_phases(record, *window))
@@ -167,6 +158,7 @@ def ring(header, netlist, folder, bank_model, vdd):
             level.update(node_phase=np.full(8, np.nan), buffer_delay_s=np.full(8, np.nan))
             skipped.append(f"{level['current_a'] * 1e3:.3f} mA: {error}")
         levels.append(level)
+    levels.sort(key=lambda level: level["current_a"])
     column = lambda name: np.array([level[name] for level in levels])
     return Ring(column("current_a"), column("vr_v"), column("freq_hz"), column("slew_v_per_s"),
                 column("node_phase"), column("buffer_delay_s")), skipped
@@ -214,10 +206,10 @@ def cell_noise(header, netlist, folder, vr, frequency):
 
 # WHOLE MODEL AT ONE CORNER
 
-def model(header, netlist, folder, corner, vdd, noise_code=None):
+def model(header, netlist, folder, corner, vdd, noise_code=None, workers=1):
     folder = Path(folder)
     bank_model = bank(header, netlist, folder / "bank", vdd)
-    ring_model, skipped = ring(header, netlist, folder / "ring", bank_model, vdd)
+    ring_model, skipped = ring(header, netlist, folder / "ring", bank_model, vdd, workers)
     for reason in skipped:
         print(f"model: no phases at {reason}", file=sys.stderr)
     result = Model(corner, vdd, bank_model, ring_model)

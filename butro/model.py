@@ -62,10 +62,10 @@ class Bank:
 
 
 # RING
-# The core fed from a current I settles at VR(I) and runs at f(I). Both are read from a staircase
-# of bench currents and fitted by cubics in ln I, VR(I) = sum_k v_k ln^k I and
-# f(I) = exp(sum_k c_k ln^k I), which carry on along their end tangents outside the staircase.
-# Each step also gives the ring nodes' rising crossings as fractions of the period, in phase order,
+# The core fed from a current I settles at VR(I) and runs at f(I). Both are read from runs at a few
+# bench currents and fitted by cubics in ln I, VR(I) = sum_k v_k ln^k I and
+# f(I) = exp(sum_k c_k ln^k I), which carry on along their end tangents outside those currents.
+# Each run also gives the ring nodes' rising crossings as fractions of the period, in phase order,
 # and each buffer's delay from its node to PHk, which are joined linearly in ln I.
 
 FIT_ORDER = 3
@@ -85,8 +85,8 @@ class Ring:
     vr: np.ndarray  # V
     frequency: np.ndarray  # Hz
     slew: np.ndarray  # V/s, ring node at mid-swing
-    node_phase: np.ndarray  # one row a step, one column a node in phase order, in periods
-    buffer_delay: np.ndarray  # one row a step, one column a buffer, s
+    node_phase: np.ndarray  # one row a bench current, one column a node in phase order, in periods
+    buffer_delay: np.ndarray  # one row a bench current, one column a buffer, s
 
     def vr_at(self, current):
         return fitted(np.atleast_1d(current), self.current, self.vr)
@@ -98,7 +98,7 @@ class Ring:
         return (self.current[0] <= current) & (current <= self.current[-1])
 
     def columns_at(self, current, table):
-        """One row of table at a current, from the steps whose row was measured."""
+        """One row of table at a current, from the bench currents whose row was measured."""
         known = ~np.isnan(table).any(axis=1)
         if known.sum() < 2:
             return np.full(table.shape[1], np.nan)

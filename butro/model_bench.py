@@ -17,7 +17,9 @@ def corner_model(folder):
     header, netlist, _ = decks.signoff_environment()
     code = committed_code(int(float(os.environ.get("SIGNOFF_PROCESS_ID", "nan"))))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    model = characterise.model(header, netlist, folder, os.environ.get("SIGNOFF_CORNER", ""), vdd, code)
+    # The runs at each bench current go side by side, because this bench is the last of a sign-off run.
+    model = characterise.model(header, netlist, folder, os.environ.get("SIGNOFF_CORNER", ""), vdd, code,
+                               characterise.RING_STEPS)
     return model, code
 
 
@@ -59,12 +61,12 @@ def main():
         "period_jitter_fs": jitter * 1e15,
         "pn_10mhz_dbc": phase_noise_dbc(frequency, jitter),
     }
-    # The buffers may not swing full at every step of the staircase, and only measured steps give phases.
+    # The buffers may not swing full at every bench current, and only measured currents give phases.
     errors = model.phase_errors(pvt, acq)
     if np.all(np.isfinite(errors)):
         figures["phase_error_deg"] = float(np.max(np.abs(errors)))
     else:
-        print("model_bench: no step near the committed code gave phases, so no phase error", file=sys.stderr)
+        print("model_bench: too few bench currents gave phases, so no phase error", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -167,7 +167,7 @@ After the buffer's predriver and driver were resized, the operating point at ss 
 
 The benches asked for Gear integration with `option gear`, which ngspice-45 ignores inside a control block: the option listing reports the trapezoidal rule, and a macro run at 4 ps with `option gear` gave the same figures to the last digit as one with `method=trap`. Every figure so far therefore came from the trapezoidal rule. The option is gone. The trapezoidal carrier error grows with the square of the step, so the step of the macro bench was chosen by its error against a 1 ps run at typical: 2 ps gave 0.015 % and 2.5 ps gave 0.026 % below it, and 4 ps 0.074 %. The macro bench now steps at 2.5 ps with ngspice's KLU solver, which takes 22 % less time than 2 ps. The start-up bench steps at 6 ps, because both of its runs share the step and its settling figure compares them.
 
-With the model and the planted faults in CI, the macro bench went to 3.5 ps and 1.4 ns select windows to save time. Against 2.5 ps with the same windows, the carrier fell by at most 0.03 %, the phase error moved by at most 0.03 degree and the duty by at most 0.01 point at typical and slow_cold, in 15 % less time (`signoff sim` of the macro bench, extracted core). 1.2 ns windows left ph2 and ph6 with two rises in their windows at slow_cold, where the trimmed carrier is 3.23 GHz, so the windows stayed at 1.4 ns.
+With the model and the planted faults in CI, the macro bench went to 3.5 ps and 1.4 ns select windows to save time. Against 2.5 ps with the same windows, the carrier fell by at most 0.03 %, the phase error moved by at most 0.03 degree and the duty by at most 0.01 point at typical and slow_cold, in 15 % less time (`signoff sim` of the macro bench, extracted core). 1.2 ns windows left ph2 and ph6 with two rises in their windows at slow_cold, where the trimmed carrier is 3.23 GHz, so the windows stayed at 1.4 ns. The windows now start at 5 ns, not 6 ns, which moved the carrier measured over them by at most 0.02 % in the sign-off records. core_alone went to 3.5 ps and 1.7 ns windows, the least that holds three rises of its 2.46 GHz carrier at slow_cold after a settling period. There it gave 2.463 GHz, 0.71 degrees and 50.8 % duty, and 3.422 GHz, 0.98 degrees and 47.7 % at typical, against 2.463 GHz, 0.81 degrees, 50.8 % and 3.423 GHz, 1.03 degrees, 47.7 % at 2 ps with 2 ns windows. The start-up bench's first run now ends at 20 ns, not 24 ns, and its settled run at 16 ns, not 20 ns. At slow_cold and typical its three figures came out the same to four digits (`signoff sim` of the start-up bench, extracted core).
 
 ## Buffer oscillation at a corner crossing
 
@@ -175,4 +175,4 @@ With a 20 kohm bias resistor (attempt 58 of `doc/buffer.md`) the buffer met ever
 
 ## Model staircase placed from the bank alone
 
-The first model bench fed the core a staircase of six currents from 0.95 times the base group's current at VDD - 30 mV to 1.03 times the whole bank's saturated current, both read from the bank sweeps. It built the model at typical only (sign-off run of the model bench, extracted core). At slow_cold and slow_hot the upper steps drove VR to 1.35 to 1.56 V, far above any code's VR, where the buffers no longer swing full. At fast_cold and fast_hot the lower steps, near 1 mA, left P0 without regular crossings. At slow_cold one output's crossing fell on the window's edge, so it counted 14 rises in 13 cycles. The cause was that the bank sits deep in triode at the slow corners (the highest code's current is 3.6 mA against 7.9 mA saturated at slow_cold) and in saturation at the fast ones, so the bank alone cannot tell where the codes' currents lie. The bench now runs a short probe at two currents first, solves the lowest and the highest code against it, and places five steps from 0.92 times the one to 1.06 times the other. Each output is taken over whole cycles of P0 with a check for one regular rise a cycle, not an exact count, and a step whose outputs do not swing full keeps its carrier and loses only its phases. The model then built at all five corners.
+The first model bench fed the core a staircase of six currents from 0.95 times the base group's current at VDD - 30 mV to 1.03 times the whole bank's saturated current, both read from the bank sweeps. It built the model at typical only (sign-off run of the model bench, extracted core). At slow_cold and slow_hot the upper steps drove VR to 1.35 to 1.56 V, far above any code's VR, where the buffers no longer swing full. At fast_cold and fast_hot the lower steps, near 1 mA, left P0 without regular crossings. At slow_cold one output's crossing fell on the window's edge, so it counted 14 rises in 13 cycles. The cause was that the bank sits deep in triode at the slow corners (the highest code's current is 3.6 mA against 7.9 mA saturated at slow_cold) and in saturation at the fast ones, so the bank alone cannot tell where the codes' currents lie. The bench now runs a short probe at two currents first, solves the lowest and the highest code against it, and places five steps from 0.92 times the one to 1.06 times the other. Each output is taken over whole cycles of P0 with a check for one regular rise a cycle, not an exact count, and a step whose outputs do not swing full keeps its carrier and loses only its phases. The model then built at all five corners. Later, to shorten the model bench in CI, the steps became separate runs at one current each, which the model bench runs side by side.

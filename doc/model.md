@@ -1,6 +1,6 @@
 # Frequency and phase model
 
-The model (`butro/model.py`) predicts the carrier, the adjacent-phase error and the period jitter at any trim code from three block benches that run at the same corner. `butro/characterise.py` runs those benches through the sign-off header and netlist, so each corner's model uses that corner's process, supply, temperature and the extracted core. The model bench (`butro/model_bench.py`, bench `model`) builds it at every corner and prints its figures, and the trim bench builds it again at each process at 1.2 V and 27 C beside its transistor search.
+The model (`butro/model.py`) predicts the carrier, the adjacent-phase error and the period jitter at any trim code from three block benches that run at the same corner. `butro/characterise.py` runs those benches through the sign-off header and netlist, so each corner's model uses that corner's process, supply, temperature and the extracted core. The model bench (`butro/model_bench.py`, bench `model`) builds it and prints its figures. In the sign-off run it runs at each process at 1.2 V and 27 C, where wafer test trims and where the rows acq_span and acq_lsb are judged, and `make records` runs it at the five corners. The trim bench builds the model again at the same conditions beside its transistor search.
 
 ## Bank
 
@@ -12,9 +12,11 @@ with I_pk near 2^k I_p and I_aj near 2^j I_a. The terms add because every unit's
 
 ## Ring
 
-The core and its enable block run from a bench current into VR, a Norton source of 10 kohm whose current steps through six levels, from just under the lowest code's current to just over the highest code's saturated current. Each level settles for 1.5 ns (3 ns for the first, after the enable) and is measured over 2.5 ns of whole P0 cycles. Every PHk loads its own mux input with the select low, so the eight buffers see the same load. A step gives the carrier f, the mean current I and the mean VR, the P0 slew at mid-swing, the rising crossing of each ring node as a fraction of the period, and each buffer's delay from its node to PHk at VDD/2.
+The core and its enable block run from a bench current into VR, a Norton source of 10 kohm, one run for each current. Two first runs, at 0.8 times the base group's saturated current and 0.6 times the whole bank's, give a rough VR against current, and the bank's sweeps against it give the currents of the lowest and the highest code. Five runs then span 0.92 times the one to 1.06 times the other. The first two runs are needed because the bank sits deep in triode at the slow corners and in saturation at the fast ones, so the bank alone cannot tell where the codes' currents lie (`doc/failures.md`, Model staircase placed from the bank alone). The runs are independent, and the model bench runs them side by side.
 
-VR(I) and ln f(I) are fitted by cubics in ln I through the six levels. On the typical corner the fit leaves under 0.05 % in frequency and 0.4 mV in VR at the levels. The node crossings and buffer delays are joined linearly in ln I.
+Each run settles for 3 ns after the enable and is measured over 1.6 ns of whole P0 cycles. Every PHk loads its own mux input with the select low, so the eight buffers see the same load. A run gives the carrier f, the mean current I and the mean VR, the P0 slew at mid-swing, the rising crossing of each ring node as a fraction of the period, and each buffer's delay from its node to PHk at VDD/2. A run whose outputs do not swing full keeps its carrier and gives no phases.
+
+VR(I) and ln f(I) are fitted by cubics in ln I through the runs. On the typical corner such a fit left under 0.05 % in frequency and 0.4 mV in VR at the points of a six-current run. The node crossings and buffer delays are joined linearly in ln I.
 
 ## Operating point and figures
 

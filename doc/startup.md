@@ -1,6 +1,6 @@
 # Start-up and settling
 
-The start-up bench (`benches/startup.spice`) takes its operating point with EN low, which is the parked macro after a long idle: VR and VRN sit at VDD, the footer is off and only the bias draws current. EN then rises through 500 ohm at 1 ns, and the run goes on to 24 ns. A second run in the same deck starts from the running operating point with EN high, parks the ring for 0.2 ns and runs for 16 ns. The mean period of its cycles after 12 ns is the settled period. The settling figure is the largest period error of any cycle of the first run that starts 10 ns or more after EN, against that settled period. `make settle` runs the bench at every corner.
+The start-up bench (`benches/startup.spice`) takes its operating point with EN low, which is the parked macro after a long idle: VR and VRN sit at VDD, the footer is off and only the bias draws current. EN then rises through 500 ohm at 1 ns, and the run goes on to 20 ns. A second run in the same deck starts from the running operating point with EN high, parks the ring for 0.2 ns and runs for 16 ns. The mean period of its cycles after 12 ns is the settled period. The settling figure is the largest period error of any cycle of the first run that starts 10 ns or more after EN, against that settled period. `make settle` runs the bench at every corner.
 
 We used the mean of the first run's own last five cycles as the reference before. At slow_cold the period was still creeping there, so that reference hid part of the error, and the row met 0.5 % by 0.001 %. Against the settled run the same circuit gave 0.30 % at slow_cold (schematic, `signoff sim` of the start-up bench).
 
