@@ -53,14 +53,17 @@ wrdata {name}.txt ibank
 """
 
 
-def bank(header, netlist, folder, vdd):
-    rows = {}
-    for name, pvt, acq in configurations():
+def bank(header, netlist, folder, vdd, workers=1):
+    def sweep(configuration):
+        name, pvt, acq = configuration
         decks.run_deck(bank_deck(header, netlist, vdd, name, pvt, acq), folder, f"bank_{name}")
         table = np.loadtxt(Path(folder) / f"{name}.txt")
         if table.ndim != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
             raise measure.RecordError(f"{name}.txt: bank sweep missing or not finite")
-        rows[name] = table
+        return name, table
+
+    with ThreadPoolExecutor(workers) as pool:
+        rows = dict(pool.map(sweep, configurations()))
     grid = rows["base"][:, 0]
     base = rows["base"][:, 1]
     alone = lambda prefix, count: np.array([rows[f"{prefix}{bit}"][:, 1] - base for bit in range(count)])
@@ -208,7 +211,7 @@ def cell_noise(header, netlist, folder, vr, frequency):
 
 def model(header, netlist, folder, corner, vdd, noise_code=None, workers=1):
     folder = Path(folder)
-    bank_model = bank(header, netlist, folder / "bank", vdd)
+    bank_model = bank(header, netlist, folder / "bank", vdd, workers)
     ring_model, skipped = ring(header, netlist, folder / "ring", bank_model, vdd, workers)
     for reason in skipped:
         print(f"model: no phases at {reason}", file=sys.stderr)

@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from butro import decks, measure
@@ -13,13 +14,17 @@ STOP_NS = 9.0
 def main():
     header, netlist, folder = decks.signoff_environment()
     pvt, acq = committed_code(int(float(os.environ.get("SIGNOFF_PROCESS_ID", "nan"))))
-    frequencies = {}
-    for temp in TEMPERATURES:
+    def frequency(temp):
         name = f"drift_{temp}c"
         deck = decks.macro_deck(header, netlist, pvt, acq, STOP_NS, f"{name}.txt", temp=temp)
         decks.run_deck(deck, folder, name)
-        frequencies[temp] = measure.frequency_hz(str(Path(folder) / f"{name}.txt"), skip_ns=SETTLE_NS)
-        print(f"freq_{temp}c_ghz = {frequencies[temp] * 1e-9:.6g}")
+        return measure.frequency_hz(str(Path(folder) / f"{name}.txt"), skip_ns=SETTLE_NS)
+
+    # The three runs go side by side, because this bench is among the last of a sign-off run.
+    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+        frequencies = dict(zip(TEMPERATURES, pool.map(frequency, TEMPERATURES)))
+    for temp, hz in frequencies.items():
+        print(f"freq_{temp}c_ghz = {hz * 1e-9:.6g}")
     spread = max(frequencies.values()) - min(frequencies.values())
     print(f"freq_drift_pct = {100 * spread / frequencies[27]:.6g}")
     return 0
