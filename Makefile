@@ -46,12 +46,12 @@ crossings: layout
 		for bench in buffer_quiet startup range; do \
 			signoff sim signoff/crossings/butro.toml $$bench --corner $$corner --samples 0; done; done
 
-# Model records over every code, corner and bank mismatch sample, outside CI. A row that misses in
-# the model run still leaves its model.json, so the records are written and show the miss.
+# Model records over every code, corner and bank mismatch sample, outside CI. The model runs as its
+# own bench there, so that each corner keeps its own supply and temperature.
 records: layout
-	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0
-	-signoff sim signoff/records/bank.toml bank --corner typical --samples 30
-	$(PYTHON) -m butro.records build/signoff/butro.sim.model/spec/model build/signoff/bank.sim.bank/spec/bank
+	-signoff sim signoff/records/records.toml corner_model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0
+	-signoff sim signoff/records/records.toml bank --corner typical --samples 30
+	$(PYTHON) -m butro.records build/signoff/records.sim.corner_model/spec/corner_model build/signoff/records.sim.bank/spec/bank
 
 # The datasheet and its plots from the last sign-off run of each configuration, after make records
 datasheet:

@@ -226,9 +226,12 @@ def plot_supply_temperature(run, plots, plt):
 
 # DOCUMENT
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+def commit(build):
+    """The commit of the checkout that holds the sign-off runs."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=build, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise DatasheetError(f"{build}: not inside a git checkout, so the commit of the run is unknown")
+    return done.stdout.strip()
 
 
 def verdict(run):
@@ -245,7 +248,7 @@ def write(build, out):
     rows = table(configs, pending)
     template = (ROOT / "doc/datasheet.in.md").read_text()
     text = template.format(
-        commit=commit(),
+        commit=commit(build),
         verdicts=", ".join(f"SIGNOFF {value} for `{config}`" for config, value in verdicts.items()),
         table="\n".join(rows),
         pending="\n".join(f"- `{key}`: {reason}" for key, reason in pending.items()),
@@ -256,7 +259,7 @@ def write(build, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m butro.datasheet")
     parser.add_argument("build", type=Path, help="the sign-off output folder, holding butro/ and core/")
-    parser.add_argument("--models", type=Path, default=ROOT / "build/signoff/butro.sim.model/spec/model",
+    parser.add_argument("--models", type=Path, default=ROOT / "build/signoff/records.sim.corner_model/spec/corner_model",
                         help="the model bench's runs at every corner, from make records")
     args = parser.parse_args(argv)
     import matplotlib

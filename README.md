@@ -13,29 +13,31 @@ The macro rows come from one `signoff run signoff/butro.toml` of the committed t
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at the committed code, typical (function_typical) | 3.98 to 4.02 GHz | 4.000 GHz | typical | extracted | met |
+| Frequency at the committed code, typical (function_typical) | 3.98 to 4.02 GHz | 3.999 GHz | typical | extracted | met |
 | Eight full-swing outputs in phase order (function_corners) | 1 | 1 at every corner | | extracted | met |
-| Frequency error after the trim search on transistors | at most 0.5 % | 0.002 % (tt), 0.016 % (ff), 3.99 % (ss) | ss at 1.2 V, 27 C | extracted | missed |
-| Frequency error at the committed code | at most 0.5 % | 0.002 to 0.016 %, 3.99 % at ss | ss | extracted | missed |
+| Frequency error after the trim search on transistors | at most 0.5 % | 0.017 % (tt), 0.004 % (ff), 4.00 % (ss) | ss at 1.2 V, 27 C | extracted | missed |
+| Frequency error at the committed code | at most 0.5 % | 0.004 to 0.017 %, 4.00 % at ss | ss | extracted | missed |
 | Lowest code | at most 3.6 GHz | 2.78 to 3.13 GHz | fast_hot | extracted | met |
 | Highest code | at least 4.4 GHz | 3.16 GHz at slow_hot, 4.36 GHz at typical, 4.94 to 5.03 GHz at the fast corners | slow_hot | extracted | missed |
 | Supply pushing at the trimmed code | at most 4 % | 7.80 % (2.17 % on the schematic) | typical | extracted | missed |
-| Worst adjacent-phase error | at most 3 deg | 0.95 to 1.32 deg | fast_hot | extracted | met |
-| Phase error under mismatch, mean rms of 30 samples | at most 2 deg | 2.88 deg (3.82 deg on the schematic) | typical | extracted | missed |
-| Worst duty cycle | 48.5 to 51.5 % | 47.7 to 53.7 % | slow_cold | extracted | missed |
+| Model against transistors over the codes that the trim search visits | at most 2 % | 0.11 % (tt), 0.09 % (ss), 0.08 % (ff) | tt at 1.2 V, 27 C | model against extracted | met |
+| Worst adjacent-phase error | at most 3 deg | 0.90 to 1.41 deg | slow_hot | extracted | met |
+| Phase error under mismatch, mean rms of 30 samples | at most 2 deg | 2.89 deg (3.82 deg on the schematic) | typical | extracted | missed |
+| Worst duty cycle | 48.5 to 51.5 % | 47.7 to 53.8 % | slow_cold | extracted | missed |
 | Enable to full swing | at most 5 ns | 0.28 to 4.00 ns | slow_cold | extracted | met |
 | Power at the trimmed code | at most 8 mW | 7.50 mW | typical | extracted | met |
-| Model agreement | at most 2 % | no model yet | | | open |
 | Idle current with EN low (project row) | at most 950 uA | 674 to 717 uA | fast_hot | extracted | met |
-| Period error from 10 ns after EN (project row) | at most 0.5 % | 0.02 to 0.15 % | slow_cold | extracted | met |
+| Period error from 10 ns after EN (project row) | at most 0.5 % | 0.02 to 0.16 % | slow_cold | extracted | met |
 | Output swing of an enabled buffer on a stopped ring | at most 0.12 V | 4.0 mV | slow_cold | schematic buffer | met |
+| ACQ span in PVT steps (project row) | at least 1.5 | 3.13 to 3.16 | ff at 1.2 V, 27 C | model | met |
+| Largest ACQ step (project row) | at most 0.3 % | 0.018 to 0.071 % | ff at 1.2 V, 27 C | model | met |
 | Core alone, eight outputs in order (core_function) | 1 | 1 at every corner | | extracted | met |
 | Phase noise at 10 MHz, estimated from delay-cell .noise (stretch) | at most -95 dBc/Hz | -112.9 dBc/Hz | typical | extracted core, schematic delay cell | met |
 | Drift from 0 to 85 C at a fixed code (stretch) | at most 3 % | 1.28 % | typical | extracted | met |
 
 Drawing the core cost more than its schematic had estimated. Each ring node carries about 20 fF of extracted wiring against the 5 fF estimate, half of it inside the delay cell, so the drawn ring runs about 15 % slower, the typical code rose from PVT 13 to PVT 21, and the slow process no longer trims to 4.00 GHz. The buffers lost full swing at the slow corners once drawn, because of their own wiring. They were drawn again with the inverter and predriver of each side around one short b lane, which halved the wiring there, and resized with a stronger predriver and driver, a 20 kohm bias resistor and no latch between the two first stages. With that the macro swings full at every corner (`doc/buffer.md`, attempts 53 to 60). On the schematic the macro met function at every corner, phase error, start-up, power and 2.17 % supply pushing (`doc/failures.md`, `doc/startup.md`). The layout and its phase-skew fix are described in `doc/layout.md`, the buffer attempts in `doc/buffer.md`, and the runs at the corner crossings in `doc/crossings.md`.
 
-The model (`doc/model.md`) predicts the carrier, the adjacent-phase error and the jitter at any code from three block benches at the same corner: the bias and bank alone with VR forced, the extracted core and its enable on a staircase of bench currents, and the delay cell's `.noise`. At each code it finds the ring current that the bank delivers at the ring's own VR. Over every code that the trim search visits, its frequency lies within MODEL_ERR of the transistor runs (model_agreement). `make records` runs it over all 2048 codes at every corner and over 30 mismatch samples of the bank (`doc/records.md`).
+The model (`doc/model.md`) predicts the carrier, the adjacent-phase error and the jitter at any code from three block benches at the same corner: the bias and bank alone with VR forced, the extracted core and its enable at a few bench currents, and the delay cell's `.noise`. At each code it finds the ring current that the bank delivers at the ring's own VR. Over every code that the trim search visits, its frequency lies within 0.11 % of the transistor runs (model_agreement, tt, ss and ff at 1.2 V and 27 C). The search on the model alone chose PVT 21, ACQ 42 at tt and PVT 14, ACQ 51 at ff, which give 0.11 % and 0.07 % on transistors, against PVT 21, ACQ 40 and PVT 14, ACQ 50 from the transistor search. `make records` runs it over all 2048 codes at every corner and over 30 mismatch samples of the bank (`doc/records.md`).
 
 The phase noise is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the device noise current and node capacitance of one delay cell from `.noise` and `.ac`, turns them into a white period jitter over one node transition and gives the 1/f^2 skirt at 10 MHz. Flicker noise is not in it.
 
@@ -78,9 +80,9 @@ BUTRO has no synthesised logic, because the trim bits are pins and the trim sear
 | `make records` | the model over every code at every corner and the trim over 30 mismatch samples of the bank (`doc/records.md`) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of each configuration in `build/signoff/` |
 
-`make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. At typical the duty row misses on the extracted core (48.2 % against 48.5 %, with 4.000 GHz, 0.99 degrees and 7.50 mW met), so `make` ends in that error after about four minutes, and the other corners miss further rows (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list.
+`make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. At typical the duty row misses on the extracted core (48.2 % against 48.5 %, with 3.999 GHz, 0.90 degrees and 7.50 mW met), so `make` ends in that error after about three minutes, and the other corners miss further rows (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list. `make datasheet` needs a finished `make test` (or `signoff run` of each configuration) and `make records`.
 
-`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`, which runs the two configurations side by side. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 25.1 minutes (1,505 s), against the 30 minutes that CI aims at. An earlier run of the same circuits took 30.5 minutes while other simulations shared the machine. The sign-off of `signoff/butro.toml` on the extracted core takes most of it, and half of that is the 30 mismatch samples of the macro bench.
+`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`, which runs the two configurations side by side. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed circuits and benches in a fresh clone took 30.9 minutes (1,852 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` took 28.2 minutes of it and its planted faults 1.9 minutes. Its simulations keep all eight cores busy, and the 35 runs of the macro bench take the largest share. The longest single chain is the trim bench's search on transistors, about 17 minutes at each process.
 
 ## Layout of the repository
 

@@ -82,8 +82,9 @@ After trim each process must run at 4.00 GHz within 0.5 % at 1.2 V and 27 C. On 
 | first drawing of the core, retrimmed | sign-off run, extracted | 3.81 GHz | 4.85 % |
 | quarter-size inp side of the buffer (buffer attempt 47), retrimmed | sign-off run, extracted | 3.85 GHz | 3.71 % |
 | buffer drawn again with a short b lane and no latch (buffer attempts 53 to 60), retrimmed | sign-off run, extracted | 3.84 GHz | 3.99 % |
+| the same circuit, each trim run ended at 8 ns instead of 9 ns | sign-off run, extracted | 3.84 GHz | 4.00 % |
 
-None of these changes aimed at the ring's speed. The lever is the node load of the drawn core, about 20 fF of wiring on each ring node against the 5 fF estimated (`doc/layout.md`), and the rows stay open with 3.99 % until the load is cut.
+None of these changes aimed at the ring's speed. The lever is the node load of the drawn core, about 20 fF of wiring on each ring node against the 5 fF estimated (`doc/layout.md`), and the rows stay open with 4.00 % until the load is cut.
 
 ## phase_sigma
 

@@ -1,6 +1,6 @@
 # Frequency and phase model
 
-The model (`butro/model.py`) predicts the carrier, the adjacent-phase error and the period jitter at any trim code from three block benches that run at the same corner. `butro/characterise.py` runs those benches through the sign-off header and netlist, so each corner's model uses that corner's process, supply, temperature and the extracted core. The model bench (`butro/model_bench.py`, bench `model`) builds it and prints its figures. In the sign-off run it runs at each process at 1.2 V and 27 C, where wafer test trims and where the rows acq_span and acq_lsb are judged, and `make records` runs it at the five corners. The trim bench builds the model again at the same conditions beside its transistor search.
+The model (`butro/model.py`) predicts the carrier, the adjacent-phase error and the period jitter at any trim code from three block benches that run at the same corner. `butro/characterise.py` runs those benches through the sign-off header and netlist, so each corner's model uses that corner's process, supply, temperature and the extracted core. The model bench (`butro/model_bench.py`, bench `model`) builds it and prints its figures. In the sign-off run it runs at each process at 1.2 V and 27 C, where wafer test trims and where the rows acq_span and acq_lsb are judged, and `make records` runs the same command at each of the five corners, at its own supply and temperature, as the bench corner_model of `signoff/records/records.toml`. The trim bench builds the model again at the same conditions beside its transistor search.
 
 ## Bank
 
