@@ -82,7 +82,7 @@ BUTRO has no synthesised logic, because the trim bits are pins and the trim sear
 
 `make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. At typical the duty row misses on the extracted core (48.2 % against 48.5 %, with 3.999 GHz, 0.90 degrees and 7.50 mW met), so `make` ends in that error after about three minutes, and the other corners miss further rows (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list. `make datasheet` needs a finished `make test` (or `signoff run` of each configuration) and `make records`.
 
-`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`, which runs the two configurations side by side. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed circuits and benches in a fresh clone took 30.9 minutes (1,852 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` took 28.2 minutes of it and its planted faults 1.9 minutes. Its simulations keep all eight cores busy, and the 35 runs of the macro bench take the largest share. The longest single chain is the trim bench's search on transistors, about 17 minutes at each process.
+`.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`, which runs the two configurations side by side. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 29.5 minutes (1,767 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` took 26.8 minutes of it and its planted faults 2.0 minutes. An earlier run of the same circuits and benches took 30.9 minutes, so the margin is within the spread from run to run. Its simulations keep all eight cores busy, and the 35 runs of the macro bench take the largest share. The longest single chain is the trim bench's search on transistors, about 17 minutes at each process.
 
 ## Layout of the repository
 
