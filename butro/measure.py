@@ -315,7 +315,7 @@ def measure_startup(record, reference=None, reference_skip_ns=0.0):
     return {name: float(value) for name, value in figures.items()}
 
 
-# CORE ON ONE STEP OF A BENCH CURRENT
+# CORE ON A BENCH CURRENT
 
 def level_edges(record, start, end):
     """Rising crossings of P0 at mid-swing between start and end, which must be regular."""

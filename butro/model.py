@@ -94,9 +94,6 @@ class Ring:
     def frequency_at(self, current):
         return np.exp(fitted(np.atleast_1d(current), self.current, np.log(self.frequency)))
 
-    def inside(self, current):
-        return (self.current[0] <= current) & (current <= self.current[-1])
-
     def columns_at(self, current, table):
         """One row of table at a current, from the bench currents whose row was measured."""
         known = ~np.isnan(table).any(axis=1)
