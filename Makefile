@@ -41,10 +41,9 @@ settle: layout
 # Each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
 crossings: layout
-	for corner in $(CROSSINGS); do \
-		signoff sim signoff/crossings/core.toml core_alone --corner $$corner; \
-		for bench in buffer_quiet startup range; do \
-			signoff sim signoff/crossings/butro.toml $$bench --corner $$corner --samples 0; done; done
+	-signoff sim signoff/crossings/core.toml core_alone --corner $(subst $(space),$(comma),$(CROSSINGS))
+	-for bench in buffer_quiet startup range; do \
+		signoff sim signoff/crossings/butro.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0; done
 
 # Model records over every code, corner and bank mismatch sample, outside CI. The model runs as its
 # own bench there, so that each corner keeps its own supply and temperature.

@@ -11,7 +11,7 @@ from butro.trim import ACQ_BITS, PVT_BITS
 VR_STEP = 0.005
 RING_STEPS = 5
 SETTLE_NS = 3.0  # enable, start and VR settling
-WINDOW_NS = 1.6
+WINDOW_NS = 1.8  # three whole cycles of P0 at 2.3 GHz, below the lowest code at ff
 NOISE_LOAD = "25f"  # next NMOS and PMOS gates, two buffer inputs, park and wire
 
 

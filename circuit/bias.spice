@@ -39,10 +39,10 @@ xmcl vcr vcb al vdd sg13_lv_pmos w=20u l=0.25u ng=4
 xrl vcr vss vss rppd w=1u l=105u                         ; 28 kohm, 0.56 V
 
 * CASCODE GATES
-* The clamp gate vcq keeps ar about 0.05 V below VDD. At 1.08 V and the ss corners it takes over
+* The clamp gate vcq keeps ar about 0.02 V below VDD. At 1.08 V and the ss corners it takes over
 * from the level, which rises there by 60 to 90 mV and would leave the reference with no VDS.
 * The branch is self-biased by resistors, so it has no zero-current state.
-xrq vdd rq vss rppd w=1u l=10u                          ; 3.1 kohm, 0.05 V at 17 uA
+xrq vdd rq vss rppd w=1u l=4u                           ; 1.3 kohm, 0.02 V at 17 uA
 xmb vcq vcq rq rq sg13_lv_pmos w=20u l=0.25u ng=4       ; replica of the reference cascodes at 1 uA/um
 xrb vcq vcb vss rppd w=1u l=34u                         ; 9.3 kohm, 0.24 V together with xrq at 20 uA
 xrc vcb vss vss rppd w=1u l=92u                         ; 25 kohm, sets 20 uA from vcb near 0.5 V

@@ -342,11 +342,18 @@ def delay_cell(kit, dummy=False):
 
     # CROSS-COUPLING
     # Both outputs cross the centre line on Metal2, at two heights, with equal lengths.
+    gate_y = NMOS_Y + float(sizes("delay_cell")["xmxnp"]["w"].rstrip("u")) + 0.4
     for out_x, cross_x, y in ((COLUMN["out"], width - COLUMN["cross"], CROSS_Y["outp"]),
                               (width - COLUMN["out"], COLUMN["cross"], CROSS_Y["outn"])):
         hwire(cell, 2, out_x, cross_x, y)
         stack(cell, out_x, y, 2, 3)
         stack(cell, cross_x, y, 2, 3)
+    # Both cross columns run down to the lower wire below the cross NMOS gate bar, and are filled
+    # between the gate bar and the upper wire, which leaves no notch between pads.
+    for x in (COLUMN["cross"], width - COLUMN["cross"]):
+        vwire(cell, 3, x, CROSS_Y["outp"], gate_y)
+        for level in (2, 3):
+            box(cell, METAL[level], x - PAD / 2, gate_y - PAD / 2, x + PAD / 2, CROSS_Y["outn"] + PAD / 2)
     return cell
 
 
