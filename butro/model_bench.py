@@ -9,7 +9,7 @@ from butro.trim import ACQ_BITS, PVT_BITS
 from butro.trim_bench import committed_code
 
 TOP = (2 ** PVT_BITS - 1, 2 ** ACQ_BITS - 1)
-BANK_VR = 1.04  # the trimmed VR at typical
+BANK_VR = 1.04  # near the trimmed VR at typical
 
 
 def corner_model(folder):

@@ -7,10 +7,15 @@ then read at a review of its netlists and sign-off waveforms (16 to 21). The cha
 reference was reviewed before it was built by a reviewer who saw only the specification and the
 changed plan, and who worked its cases on an own bench of the kit's devices (22 to 25). The buffer
 without a latch was reviewed the same way, but only after it had been built and signed off (26 to
-30); its reviewer drove one buffer pair from pulse sources on its own bench. Each finding
+30); its reviewer drove one buffer pair from pulse sources on its own bench. The drawn core was
+read at a review of its extracted netlist, its layout and the waveforms of one CI run on a clean
+clone, and one reviewer checked the revised plan (31 to 39). The changes that answered 31 and 32
+(wider input pair, five-slice PVT units, wider ACQ units, smaller clamp offset) were reviewed the
+same way after they had been built, by a reviewer who saw only the specification, the plan and a
+summary of the changes and ran its own decks of the kit's devices (40 to 43). Each finding
 is kept here with its failing case, its severity, the fix that the circuit carries and the run or
-test that covers it. Figures quoted as results come from the schematic runs named in the last
-column.
+test that covers it. Figures quoted as results come from the runs named in the last column. Up to
+finding 25 those runs simulate the schematic, and later findings say where the core was extracted.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +233,111 @@ column.
      - None. The macro on the extracted core gives 0.95 to 1.32 degrees of worst adjacent-phase
        error, and phase_sigma stays unmet at 2.88 degrees.
      - ``macro`` at every corner, ``phase_sigma``
+   * - 31
+     - Each ring node of the drawn core carries 20.1 to 21.4 fF of wiring against 5 fF estimated,
+       and each buffer gate about 4 fF that its 30 fF capacitor passes on. The highest code at ss,
+       1.2 V and 27 C gave 3.84 GHz, so trimmed_frequency and committed_trim missed by 4.0 % at ss.
+     - serious
+     - A node-load table (``doc/layout.md``, Node load) puts 57 % of the 78.7 fF node load in
+       devices. The input pair went from 5 to 7.5 um and the PVT unit from three to five slices
+       (``doc/failures.md``, trimmed_frequency, attempts 1 to 4), and the ACQ unit from 0.15 to
+       0.225 slice. The trim is met at 0.035 % (tt), 0.016 % (ss) and 0.007 % (ff), and the highest
+       code gives 4.93 GHz at typical (sign-off run, extracted core).
+     - ``trim`` at tt, ss and ff; ``range`` at every corner
+   * - 32
+     - At the trimmed code at typical VR was 1.041 V at 1.2 V and 1.009 V at 1.08 V, so the bank
+       had 71 mV at the low supply and supply pushing was 7.80 %.
+     - serious
+     - The wider input pair brought VR at 4.00 GHz to about 1.005 V, and a smaller clamp offset in
+       the bias (1.3 kohm) keeps the reference drain nearer VR at 1.08 V. Supply pushing is 2.98 %,
+       with VR 1.000 V at 1.2 V and 0.992 V at 1.08 V (sign-off run). VR stays above the 0.98 V
+       of the revised plan, listed as core_wiring in ``signoff/pending``.
+     - ``supply`` at typical; ``range`` at every corner
+   * - 33
+     - The buffer follows one node crossing its own mean, so the duty follows each node's
+       asymmetry. A single-input buffer a node was proposed and rejected by its reviewer.
+     - serious
+     - Every buffer keeps its two inputs. Making the first stage follow the differential crossing
+       is not built, so duty_cycle stays unmet with its figure in ``signoff/pending``.
+     - ``core_alone`` and ``macro`` at every corner; ``buffer_quiet`` at the crossings
+   * - 34
+     - The kit draws a device's length and width mismatch once an instance, whatever m or ng, so
+       the base group (m=80) carries one length draw.
+     - minor
+     - No device was split. Over 32 seeds the once-an-instance draw is about 44 % of the
+       variance of the buffer's delay (1.04 of 1.45 ps) and 0.31 of 2.40 % of the base group's
+       current, which the trim takes out (``sizing/mismatch_split.py``; ``doc/failures.md``,
+       phase_sigma; ``doc/bias_bank.md``).
+     - the 30-sample runs; the trim over bank mismatch samples (``make records``)
+   * - 35
+     - The phase mux's select lines were ideal pulse sources straight on the TG gates.
+     - minor
+     - Each select now reaches its TG gates through a 500 ohm source resistance, with 30 ps source
+       edges, as EN does (``benches/phase_mux.spice``).
+     - ``macro`` at every corner
+   * - 36
+     - The kit notes advised Gear integration, but a bare ``option gear`` leaves ngspice on the
+       trapezoidal rule.
+     - minor
+     - The kit notes now say ``method=gear``, and the listed item is gone. The benches keep the
+       trapezoidal rule with steps chosen by their error (``doc/failures.md``, Integration method).
+     - kit notes
+   * - 37
+     - ``.ci/run`` on a clean clone took 30.6 minutes where the README gave 25.1, before the model
+       and the faults were in.
+     - minor
+     - The README gives the measured time of a `.ci/run` of the committed tree on a clean clone.
+     - the CI run time itself
+   * - 38
+     - signoff's table and values.csv label every macro row "schematic", although each run's
+       netlist holds the core as extracted by Magic.
+     - minor
+     - The README and the datasheet name the source of each figure from the netlist that each
+       run simulated (its cells.spice), and the row ``netlist_label`` in ``signoff/pending``,
+       whose reason starts with 'tool:', records signoff's label.
+     - the run's cells.spice
+   * - 39
+     - The corner crossings were not rerun for core_alone, the start-up bench and the range bench
+       with the committed buffer, and at ss, 1.32 V and 0 C the core's operating point was not
+       found.
+     - minor
+     - Rerun with the committed core (``doc/crossings.md``). core_alone, the range bench and
+       buffer_quiet give figures at all four crossings, including ss at 1.32 V and 0 C, and
+       core_function is met at all four. The start-up bench's idle operating point is still not
+       found at slow_cold_high, and the highest code misses at slow_fast_passives as it does at the
+       slow corners. Both are listed under corner_crossings in ``signoff/pending``.
+     - ``make crossings``
+   * - 40
+     - At slow_cold all eleven bits move the frequency by only 5 to 7 %, because the ring and not
+       the code sets it there. A later cut of the layout load that makes the ring about 20 %
+       faster would lift the lowest code from 3.31 GHz to about 4.0 GHz, over the 3.6 GHz row. The
+       smaller clamp offset lets the bank carry more current whenever the clamp acts.
+     - serious (once the load cut lands)
+     - None now: the lowest code at slow_cold is met at 3.31 GHz (sign-off run). The range bench runs the lowest
+       code at slow_cold in every sign-off, so a faster ring that breaks it fails CI. The base
+       group must shrink with any load cut, as the revised plan already says.
+     - ``range`` at slow_cold
+   * - 41
+     - Supply pushing has little margin: at typical the ring needs VR about 1.005 V at 4.00 GHz,
+       25 mV above the plan's 0.98 V, and on the reviewer's ring deck every further millivolt of VR
+       lost at 1.08 V costs about 0.24 % of frequency.
+     - minor
+     - None beyond the smaller clamp offset. The sign-off run gives 2.98 % at the retrimmed code,
+       and VR at both supplies is recorded with the row in ``doc/failures.md``.
+     - ``supply`` at typical
+   * - 42
+     - The steady-state benches park the ring for only 0.2 ns, so the two kicks of VR on VBP
+       cancel. After a long idle only one is left, and the larger PVT units carry 17 % more kick
+       charge at the typical code.
+     - minor
+     - The enable_settling row is measured in the start-up bench, whose first run enables the
+       macro from a long-idle operating point, and gives 0.02 to 0.12 % with the larger units
+       (sign-off run).
+     - ``startup`` at every corner
+   * - 43
+     - The ACQ span quoted in the summary (2.8 PVT steps) rested on a nominal unit current. On the
+       reviewer's deck 31 units above ACQ 32 cover 1.29 to 1.45 PVT steps.
+     - minor
+     - The span is the model bench's figure from the bank's own terms at each trim process:
+       2.78 to 2.83 PVT steps (sign-off run).
+     - ``model`` at tt, ss and ff (row acq_span)

@@ -13,31 +13,31 @@ The macro rows come from one `signoff run signoff/butro.toml` of the committed t
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at the committed code, typical (function_typical) | 3.98 to 4.02 GHz | 3.999 GHz | typical | extracted | met |
+| Frequency at the committed code, typical (function_typical) | 3.98 to 4.02 GHz | 3.994 GHz | typical | extracted | met |
 | Eight full-swing outputs in phase order (function_corners) | 1 | 1 at every corner | | extracted | met |
-| Frequency error after the trim search on transistors | at most 0.5 % | 0.017 % (tt), 0.004 % (ff), 4.00 % (ss) | ss at 1.2 V, 27 C | extracted | missed |
-| Frequency error at the committed code | at most 0.5 % | 0.004 to 0.017 %, 4.00 % at ss | ss | extracted | missed |
-| Lowest code | at most 3.6 GHz | 2.78 to 3.13 GHz | fast_hot | extracted | met |
-| Highest code | at least 4.4 GHz | 3.16 GHz at slow_hot, 4.36 GHz at typical, 4.94 to 5.03 GHz at the fast corners | slow_hot | extracted | missed |
-| Supply pushing at the trimmed code | at most 4 % | 7.80 % (2.17 % on the schematic) | typical | extracted | missed |
-| Model against transistors over the codes that the trim search visits | at most 2 % | 0.11 % (tt), 0.09 % (ss), 0.08 % (ff) | tt at 1.2 V, 27 C | model against extracted | met |
-| Worst adjacent-phase error | at most 3 deg | 0.90 to 1.41 deg | slow_hot | extracted | met |
-| Phase error under mismatch, mean rms of 30 samples | at most 2 deg | 2.89 deg (3.82 deg on the schematic) | typical | extracted | missed |
-| Worst duty cycle | 48.5 to 51.5 % | 47.7 to 53.8 % | slow_cold | extracted | missed |
-| Enable to full swing | at most 5 ns | 0.28 to 4.00 ns | slow_cold | extracted | met |
-| Power at the trimmed code | at most 8 mW | 7.50 mW | typical | extracted | met |
-| Idle current with EN low (project row) | at most 950 uA | 674 to 717 uA | fast_hot | extracted | met |
-| Period error from 10 ns after EN (project row) | at most 0.5 % | 0.02 to 0.16 % | slow_cold | extracted | met |
+| Frequency error after the trim search on transistors | at most 0.5 % | 0.035 % (tt), 0.016 % (ss), 0.007 % (ff) | tt at 1.2 V, 27 C | extracted | met |
+| Frequency error at the committed code | at most 0.5 % | 0.007 to 0.035 % | tt at 1.2 V, 27 C | extracted | met |
+| Lowest code | at most 3.6 GHz | 2.72 to 3.31 GHz | slow_cold | extracted | met |
+| Highest code | at least 4.4 GHz | 3.52 GHz at slow_hot, 3.62 GHz at slow_cold, 4.93 GHz at typical, 5.72 to 5.79 GHz at the fast corners | slow_hot | extracted | missed |
+| Supply pushing at the trimmed code | at most 4 % | 2.98 %, VR 0.992 V at 1.08 V and 1.000 V at 1.2 V | typical | extracted | met |
+| Model against transistors over the codes that the trim search visits | at most 2 % | 0.25 % (tt), 0.13 % (ss), 0.19 % (ff) | tt at 1.2 V, 27 C | model against extracted | met |
+| Worst adjacent-phase error | at most 3 deg | 1.11 to 1.52 deg | slow_cold | extracted | met |
+| Phase error under mismatch, mean rms of 30 samples | at most 2 deg | 3.00 deg (3.82 deg on the schematic) | typical | extracted | missed |
+| Worst duty cycle | 48.5 to 51.5 % | 48.48 to 57.8 %, met at typical (49.2 %) and fast_hot | slow_cold | extracted | missed |
+| Enable to full swing | at most 5 ns | 0.41 to 2.93 ns | slow_cold | extracted | met |
+| Power at the trimmed code | at most 8 mW | 7.76 mW | typical | extracted | met |
+| Idle current with EN low (project row) | at most 950 uA | 675 to 717 uA | fast_hot | extracted | met |
+| Period error from 10 ns after EN (project row) | at most 0.5 % | 0.02 to 0.12 % | slow_hot | extracted | met |
 | Output swing of an enabled buffer on a stopped ring | at most 0.12 V | 4.0 mV | slow_cold | schematic buffer | met |
-| ACQ span in PVT steps (project row) | at least 1.5 | 3.13 to 3.16 | ff at 1.2 V, 27 C | model | met |
-| Largest ACQ step (project row) | at most 0.3 % | 0.018 to 0.071 % | ff at 1.2 V, 27 C | model | met |
+| ACQ span in PVT steps (project row) | at least 1.5 | 2.78 to 2.83 | ff at 1.2 V, 27 C | model | met |
+| Largest ACQ step (project row) | at most 0.3 % | 0.043 to 0.105 % | ff at 1.2 V, 27 C | model | met |
 | Core alone, eight outputs in order (core_function) | 1 | 1 at every corner | | extracted | met |
-| Phase noise at 10 MHz, estimated from delay-cell .noise (stretch) | at most -95 dBc/Hz | -112.9 dBc/Hz | typical | extracted core, schematic delay cell | met |
-| Drift from 0 to 85 C at a fixed code (stretch) | at most 3 % | 1.28 % | typical | extracted | met |
+| Phase noise at 10 MHz, estimated from delay-cell .noise (stretch) | at most -95 dBc/Hz | -111.5 dBc/Hz | typical | extracted core, schematic delay cell | met |
+| Drift from 0 to 85 C at a fixed code (stretch) | at most 3 % | 0.91 % | typical | extracted | met |
 
-Drawing the core cost more than its schematic had estimated. Each ring node carries about 20 fF of extracted wiring against the 5 fF estimate, half of it inside the delay cell, so the drawn ring runs about 15 % slower, the typical code rose from PVT 13 to PVT 21, and the slow process no longer trims to 4.00 GHz. The buffers lost full swing at the slow corners once drawn, because of their own wiring. They were drawn again with the inverter and predriver of each side around one short b lane, which halved the wiring there, and resized with a stronger predriver and driver, a 20 kohm bias resistor and no latch between the two first stages. With that the macro swings full at every corner (`doc/buffer.md`, attempts 53 to 60). On the schematic the macro met function at every corner, phase error, start-up, power and 2.17 % supply pushing (`doc/failures.md`, `doc/startup.md`). The layout and its phase-skew fix are described in `doc/layout.md`, the buffer attempts in `doc/buffer.md`, and the runs at the corner crossings in `doc/crossings.md`.
+Drawing the core cost more than its schematic had estimated. Each ring node carries about 22 fF of extracted wiring and 12 fF through its two buffer capacitors, against 5 fF of wiring estimated (the node-load table in `doc/layout.md`), so the drawn ring ran about 15 % slower than its schematic and the slow process no longer trimmed to 4.00 GHz. The delay cell's input pair went from 5 to 7.5 um, which gives the ring 10 % more speed at a given VR, so it reaches 4.00 GHz at typical with VR at 1.000 V instead of 1.041 V and supply pushing falls to 2.98 %. The PVT units went from three to five slices and the ACQ units from 0.15 to 0.225 slice, so that ss reaches 4.00 GHz at 1.2 V with the bank in triode and ACQ still covers a PVT step (`doc/failures.md`, trimmed_frequency). The wiring itself is not cut: the delay cell's own transistor drawing and the buffer input area are not drawn again. The buffers lost full swing at the slow corners once drawn, because of their own wiring. They were drawn again with the inverter and predriver of each side around one short b lane, and resized with a stronger predriver and driver, a 20 kohm bias resistor and no latch between the two first stages, and the macro swings full at every corner (`doc/buffer.md`, attempts 53 to 60). The faster ss code now runs at 3.56 GHz at slow_cold, where the buffer gives 57.8 % duty. The layout and its phase-skew fix are described in `doc/layout.md`, the buffer attempts in `doc/buffer.md`, and the runs at the corner crossings in `doc/crossings.md`.
 
-The model (`doc/model.md`) predicts the carrier, the adjacent-phase error and the jitter at any code from three block benches at the same corner: the bias and bank alone with VR forced, the extracted core and its enable at a few bench currents, and the delay cell's `.noise`. At each code it finds the ring current that the bank delivers at the ring's own VR. Over every code that the trim search visits, its frequency lies within 0.11 % of the transistor runs (model_agreement, tt, ss and ff at 1.2 V and 27 C). The search on the model alone chose PVT 21, ACQ 42 at tt and PVT 14, ACQ 51 at ff, which give 0.11 % and 0.07 % on transistors, against PVT 21, ACQ 40 and PVT 14, ACQ 50 from the transistor search. `make records` runs it over all 2048 codes at every corner and over 30 mismatch samples of the bank (`doc/records.md`).
+The model (`doc/model.md`) predicts the carrier, the adjacent-phase error and the jitter at any code from three block benches at the same corner: the bias and bank alone with VR forced, the extracted core and its enable at a few bench currents, and the delay cell's `.noise`. At each code it finds the ring current that the bank delivers at the ring's own VR. Over every code that the trim search visits, its frequency lies within 0.25 % of the transistor runs (model_agreement, tt, ss and ff at 1.2 V and 27 C). The search on the model alone chose PVT 13, ACQ 40 at tt, PVT 18, ACQ 45 at ss and PVT 9, ACQ 52 at ff, which give 0.20 %, 0.09 % and 0.10 % on transistors, against PVT 13, ACQ 37, PVT 18, ACQ 43 and PVT 9, ACQ 51 from the transistor search. `make records` runs it over all 2048 codes at every corner and over 30 mismatch samples of the bank (`doc/records.md`).
 
 The phase noise is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the device noise current and node capacitance of one delay cell from `.noise` and `.ac`, turns them into a white period jitter over one node transition and gives the 1/f^2 skirt at 10 MHz. Flicker noise is not in it.
 
@@ -49,7 +49,7 @@ Three planted faults, each a `[[fault]]` entry with a patch under `tests/faults/
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `acq_unit_width` | one unit of ACQ bit 5 drawn at 17.3 um instead of 1.73 um | the model's largest ACQ step, row acq_lsb |
+| `acq_unit_width` | one unit of ACQ bit 5 given the size of a PVT unit, a line pasted from the PVT group | the model's largest ACQ step, row acq_lsb |
 | `buffer_bias_from_output` | the N side's bias resistor returned from the driver output | row buffer_stability |
 | `far_strip_via` | the via stack at the far end of each ring-node strip left out of the core's layout | LVS of the core |
 
@@ -80,7 +80,7 @@ BUTRO has no synthesised logic, because the trim bits are pins and the trim sear
 | `make records` | the model over every code at every corner and the trim over 30 mismatch samples of the bank (`doc/records.md`) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of each configuration in `build/signoff/` |
 
-`make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it, so `make` then ends in `make: *** Error 1` after the figures. At typical the duty row misses on the extracted core (48.2 % against 48.5 %, with 3.999 GHz, 0.90 degrees and 7.50 mW met), so `make` ends in that error after about three minutes, and the other corners miss further rows (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list. `make datasheet` needs a finished `make test` (or `signoff run` of each configuration) and `make records`.
+`make` runs the macro bench at typical and prints its figures. `signoff sim` exits non-zero when a row misses at that corner, whether or not `signoff/pending` lists it. In the sign-off run every row of the macro bench is met at typical (3.994 GHz, 1.11 degrees, 49.2 % duty, 7.76 mW), so `make` ends without an error there, while the other corners miss the rows listed in `signoff/pending` (see Results). `make test` fails only when `signoff run` ends in SIGNOFF FAIL, which means that a row missed that `signoff/pending` does not list. `make datasheet` needs a finished `make test` (or `signoff run` of each configuration) and `make records`.
 
 `.ci/run` installs the Python packages of `requirements.txt`, prints `signoff/pending` and runs `make test`, which runs the two configurations side by side. On this machine's eight cores, with an empty HOME, a whole `.ci/run` of the committed tree in a fresh clone took 29.5 minutes (1,767 s), against the 30 minutes that CI aims at. The sign-off of `signoff/butro.toml` took 26.8 minutes of it and its planted faults 2.0 minutes. An earlier run of the same circuits and benches took 30.9 minutes, so the margin is within the spread from run to run. Its simulations keep all eight cores busy, and the 35 runs of the macro bench take the largest share. The longest single chain is the trim bench's search on transistors, about 17 minutes at each process.
 
@@ -92,7 +92,7 @@ BUTRO has no synthesised logic, because the trim bits are pins and the trim sear
 | `layout/` | the gdstk script that draws the core (`doc/layout.md`) |
 | `benches/` | ngspice decks, the shared harness with the mux load, and the committed trim codes |
 | `butro/` | waveform measurement, the model and its block benches, the trim search, the command benches for model, trim, noise and drift, and the records and datasheet generators |
-| `sizing/` | scripts that generate the sizing tables |
+| `sizing/` | scripts that generate the sizing tables, the node-load charge run, the what-if runs on the extracted core and the mismatch split |
 | `signoff/` | the configurations, the copied limits, the list of open items, and the configurations run outside CI in `crossings/` and `records/` |
 | `doc/` | design notes, the review table and the notes on design failures |
 | `tests/` | pytest cases, with the synthetic records in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -6,13 +6,17 @@ The bank feeds the ring supply node VR from VDD through PMOS current-source unit
 
 The channel length is set by the VBP time constant rather than by matching. At a fixed gm/ID the gate load grows roughly with L squared. The first cut used L = 0.25 um, which put about 7 pF on VBP, and the frequency after an enable was still 0.5 % off at 10 ns at slow_hot. At L = 0.18 um the load is about 3.5 pF. The price is output conductance: at the mid code and 1.08 V the bank current falls by 20 % as VR rises from 0.70 V to 0.96 V.
 
-| Group | Devices | Current at typical |
+| Group | Devices | Current at typical, VR 1.04 V |
 |---|---|---|
-| Base I_0 | 80 slices, one line with m=80 | 1.74 mA |
-| PVT unit I_p | 34.5u/0.18u (three slices), 31 lines | 65.1 uA |
-| ACQ unit I_a | 1.73u/0.18u (0.15 slice), 63 lines | 3.26 uA |
+| Base I_0 | 80 slices, one line with m=80 | 1.68 mA |
+| PVT unit I_p | 57.5u/0.18u (five slices), 31 lines | 105.2 uA |
+| ACQ unit I_a | 2.6u/0.18u (0.225 slice), 63 lines | 4.72 uA |
 
-Each PVT and ACQ unit has its own instance line so that it draws its own mismatch. The units of one bit share a gate node. When the bit is high, a transmission gate ties the node to VBP, and when it is low a PMOS pulls the node to VDD. The complement comes from a local inverter on VDD. The transmission gates are scaled with the group load.
+The currents are the model bench's unit steps from the bank's own terms (sign-off run of the committed tree). At this VR the bank is out of saturation, so they fall below the slice's 20 uA ratio. The ACQ span, 63 I_a, is 2.78 to 2.83 PVT steps at tt, ss and ff (row acq_span), so ACQ 32 to 63 covers more than one PVT step, which the search needs because it places PVT with ACQ at 32.
+
+Each PVT and ACQ unit has its own instance line so that it draws its own mismatch. The base group is one line with m=80, so it carries one length and width draw of the kit, which does not shrink with m. That part is small: over 32 seeds of the bank's DC bench at typical (`sizing/mismatch_split.py`, run with the earlier 3.1 kohm clamp resistor) the base group's current spreads by 2.40 % with every draw, 0.31 % with the length and width draws alone and 1.90 % with the threshold and mobility draws alone, most of it from the bias chain's threshold mismatch. The base group alone gives about 0.12 % for one 2 nm length draw (operating point at VR 1.0 V). The trim at wafer test takes out all of it, so the group stays one line. The units of one bit share a gate node. When the bit is high, a transmission gate ties the node to VBP, and when it is low a PMOS pulls the node to VDD. The complement comes from a local inverter on VDD. The transmission gates are scaled with the group load, so that a group gate recovers from the enable edge as fast as VBP does.
+
+The PVT unit was three slices and the ACQ unit 0.15 slice until the core was drawn. With the drawn core's node load the slow process needs more current at the top code than three-slice units give with the bank in triode, so the PVT unit is now five slices. With five slices and the old ACQ unit, ACQ 32 to 63 no longer covered one PVT step at ss, and the search stopped at PVT 18 with ACQ pinned at 63, 0.015 % below 4.00 GHz. The ACQ unit went to 0.225 slice (`doc/failures.md`, trimmed_frequency).
 
 ## Bias
 
@@ -23,21 +27,23 @@ The reference drain (node ar) is held near the VR of the running ring rather tha
 Two 400 um cascodes share the reference current between ar and VBP, and ar settles one VSG above the lower of their gates:
 
 - The level cascode has its gate at vcr, a 20 uA copy of IREF in a 28 kohm rppd. This puts ar at 1.00 V at typical, and no path from VDD reaches it.
-- The clamp cascode has its gate one replica VSG below VDD - 0.05 V, so ar comes no closer to VDD than 40 to 50 mV.
+- The clamp cascode has its gate one replica VSG below VDD - 0.02 V, so ar comes no closer to VDD than that.
 
 The clamp is there for the ss corners at 1.08 V. The level rises by 60 to 90 mV at ss with the worst-case rppd, and without the clamp the reference runs out of VDS there. In a DC run at slow_cold with no clamp, VBP falls to 0.11 V with the NMOS sink in triode. The handover between the two cascodes is soft, a few nVt wide, so at typical and 1.08 V the clamp already pulls ar from 0.995 V to 0.977 V. The clamp offset therefore trades supply pushing against the lowest code at slow_cold:
 
 | Clamp resistor | Supply pushing, typical | Lowest code, slow_cold |
 |---|---|---|
 | none | 0.94 % | 3.66 GHz |
-| 3.1 kohm (chosen) | 2.17 % | 3.39 GHz |
+| 3.1 kohm | 2.17 % | 3.39 GHz |
 | 3.6 kohm | 2.44 % | 3.31 GHz |
 
-These figures are from schematic runs of the supply and range testbenches. The supply runs used PVT = 11, ACQ = 45 at typical, which gives 4.04 to 4.05 GHz at 1.2 V. The row without the clamp had a VBP floor follower in its place.
+These figures are from schematic runs of the supply and range testbenches, with the first ring. The supply runs used PVT = 11, ACQ = 45 at typical, which gives 4.04 to 4.05 GHz at 1.2 V. The row without the clamp had a VBP floor follower in its place.
+
+On the drawn core with the wider input pair the resistor went to 1.3 kohm, which gave 3.55 % against 4.19 % at 3.1 kohm, with the lowest code at slow_cold at 3.31 GHz (supply_pushing in `doc/failures.md`).
 
 Both cascodes sit in one n-well tied to ar. With the body on VDD their threshold would follow VDD - ar, and ar would move with the supply.
 
-One resistor-biased branch makes both VDD-referred gates. About 20 uA flows from VDD through 3.1 kohm, a diode-connected replica of the reference cascodes and 9.3 kohm into 25 kohm, so the branch has no zero-current state. The clamp gate vcq is taken above the 9.3 kohm and the input cascode gate vcb below it, which holds the input slices at a VDS of about 0.24 V. The level branch is a cascoded copy of IREF, so it conducts whenever IREF does. No feedback loop is added to the bias. The bias draws about 0.69 mA whether the ring runs or not, with IREF included.
+One resistor-biased branch makes both VDD-referred gates. About 20 uA flows from VDD through 1.3 kohm, a diode-connected replica of the reference cascodes and 9.3 kohm into 25 kohm, so the branch has no zero-current state. The clamp gate vcq is taken above the 9.3 kohm and the input cascode gate vcb below it, which holds the input slices at a VDS of about 0.24 V. The level branch is a cascoded copy of IREF, so it conducts whenever IREF does. No feedback loop is added to the bias. The bias draws about 0.69 mA whether the ring runs or not, with IREF included.
 
 VBP is decoupled to VDD with a 0.6 pF cap_cmim. The bank gates already dominate the VBP capacitance, and a larger cap would only lengthen the recovery after enable. Every cascode gate is decoupled to the rail that it is referred to (1.4 pF each), and ngc has 0.6 pF, so the enable kick that reaches them through Cgd stays small. This matters most for vcr, which hangs on 28 kohm.
 

@@ -11,17 +11,20 @@ The sign-off corners pair slow devices with the low supply and fast devices with
 
 ## Results
 
-The core (ring and buffers) ran as core_alone on the extracted layout. The buffer ran alone on a stopped ring (buffer_quiet, schematic). Bias, bank and enable ran in the start-up bench with the core taken from its schematic (`--schematic`, without wire loads), because that bench judges the enable and the bias settling rather than the core.
+`signoff sim` of each bench at the four crossings, the commands of `make crossings`, on the committed tree. The core (ring and buffers) ran as core_alone on its extracted layout. buffer_quiet ran the buffer alone on a stopped ring (schematic). The start-up and range benches ran the whole macro with the core extracted and the bias, bank and enable on their schematics, at the committed trim codes.
 
-| Crossing | core_alone, extracted | buffer_quiet swing (V) | startup, schematic core |
-|---|---|---|---|
-| slow_cold_high | no result, the operating point failed and the transient start had not finished after 20 minutes | 0 | no result, operating point failed (timestep too small) |
-| fast_hot_low | 3.63 GHz, 1.28 deg, duty 49.2 %, in order | 0 | 1.10 ns, 698 uA, 0.008 % |
-| slow_fast_passives | outputs do not swing full | 1e-6 | outputs do not swing full |
-| fast_slow_passives | 4.06 GHz, 0.75 deg, duty 48.6 %, in order | 0 | 0.97 ns, 701 uA, 0.013 % |
+| Crossing | core_alone, extracted | buffer_quiet swing | startup | range, lowest and highest code |
+|---|---|---|---|---|
+| slow_cold_high | 3.25 GHz, 1.32 deg, duty 48.7 %, in order | 0 | no result, the idle operating point is not found | 2.59 and 4.84 GHz |
+| fast_hot_low | 3.62 GHz, 1.27 deg, duty 49.1 %, in order | 0 | 1.19 ns, 699 uA, 0.023 % | 2.92 and 5.04 GHz |
+| slow_fast_passives | 2.60 GHz, 1.33 deg, duty 49.2 %, in order | 0.1 mV | 1.79 ns, 685 uA, 0.23 % | 2.49 and 3.45 GHz |
+| fast_slow_passives | 3.94 GHz, 1.54 deg, duty 48.8 %, in order | 0 | 1.64 ns, 703 uA, 0.039 % | 2.93 and 5.80 GHz |
 
-The fast crossings work. The slow ones fail in the same way as the slow sign-off corners: the buffers do not swing the outputs full at ss, and at ss with the high supply the operating point of the whole core is not found. Both are listed in `signoff/pending` (buffer_slow_4ghz and slow_operating_point), and the range bench was not run at the crossings.
+The start-up column gives the enable to full swing, the idle current and the period error from 10 ns after EN. core_alone and the range bench now end with a figure at ss with 1.32 V and 0 C, where the operating point was not found before the benches held the ring nodes and the buffer gates while it is found (`doc/failures.md`), and core_function is met at all four crossings. Two cases miss, and both are listed under corner_crossings in `signoff/pending`:
 
-## Buffer of attempt 60
+- The start-up bench at slow_cold_high gives no figure. The operating point of its first run, the long idle with EN low, is not found: gmin and source stepping fail, and the transient operating point stops with a timestep too small. Its second run, from the running operating point, completes.
+- The highest code at slow_fast_passives gives 3.45 GHz against 4.4 GHz, the same miss as at the slow sign-off corners (untrimmed_highest).
 
-The table above is from the buffer before it was drawn again. With a 20 kohm bias resistor and the latch still in place, a buffer enabled on a stopped ring oscillated rail to rail at fast_slow_passives (`doc/failures.md`), which is why the committed buffer has no latch. Its buffer_quiet swing at the four crossings is 0, 0, 0.1 mV and 0 (slow_cold_high, fast_hot_low, slow_fast_passives, fast_slow_passives; `signoff sim` on the schematic buffer). core_alone, the start-up bench and the range bench have not been run at the crossings with this buffer.
+## Earlier runs
+
+Before the buffer was drawn again and before the operating point was held, core_alone and the start-up bench gave no result at slow_cold_high (operating point not found), and the buffers did not swing the outputs full at slow_fast_passives. The buffer with a 20 kohm bias resistor and its latch oscillated rail to rail in buffer_quiet at fast_slow_passives (`doc/failures.md`), which is why the committed buffer has no latch.

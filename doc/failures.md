@@ -56,7 +56,16 @@ The trimmed frequency must move at most 4 % over 1.08 to 1.32 V at typical. In t
 
 Attempts 1 to 9 are schematic runs with `signoff sim`, and attempts 7 to 9 ran the supply bench at PVT 11, ACQ 45 (4.05 GHz) because the committed code was not yet retrimmed. The figure of the committed tree on the extracted core is in the README.
 
-On the extracted core the ring needs VR near 1.04 V for 4 GHz at 1.2 V, because its nodes carry about 20 fF of wiring each. At 1.08 V that leaves the bank 60 to 70 mV, deep in triode, so no reference level brings the copy ratio back (attempts 10 and 11). A raised level only raises the bank current at 1.2 V, and VR with it. The row stays unmet at 8.0 % until the ring runs at a lower VR, which needs less wiring on its nodes (`doc/layout.md`).
+On the extracted core the ring needed VR near 1.04 V for 4 GHz at 1.2 V, because its nodes carry about 20 fF of wiring each. At 1.08 V that left the bank 60 to 70 mV, deep in triode, so no reference level brought the copy ratio back (attempts 10 and 11). A raised level only raises the bank current at 1.2 V, and VR with it.
+
+The wider input pair of the delay cell (trimmed_frequency, attempts 2 and 3) brought VR at 4.00 GHz down to about 1.005 V. The clamp's offset then decided the rest, because at 1.08 V the clamp pulls the reference drain below the level and away from VR:
+
+| Attempt | Change | Run | Figure |
+|---|---|---|---|
+| 12 | wider input pair and five-slice PVT units, clamp resistor 3.1 kohm | supply bench, extracted, PVT 14, ACQ 37 | 4.19 %, VR 1.0045 V at 1.2 V and 0.990 V at 1.08 V |
+| 13 | 12 with a 2.2 kohm clamp resistor | the same | 3.86 %, lowest code at slow_cold 3.16 GHz |
+| 14 | 12 with a 1.3 kohm clamp resistor | the same | 3.55 % at 4.04 GHz before the retrim, lowest code at slow_cold 3.31 GHz, kept |
+| 15 | 14 with ACQ units of 0.225 slice, retrimmed to PVT 13, ACQ 37 | supply bench, sign-off run of the committed tree | 2.98 %, VR 1.000 V at 1.2 V, 0.992 V at 1.08 V and 1.002 V at 1.32 V, met |
 
 ## untrimmed_highest
 
@@ -84,7 +93,16 @@ After trim each process must run at 4.00 GHz within 0.5 % at 1.2 V and 27 C. On 
 | buffer drawn again with a short b lane and no latch (buffer attempts 53 to 60), retrimmed | sign-off run, extracted | 3.84 GHz | 3.99 % |
 | the same circuit, each trim run ended at 8 ns instead of 9 ns | sign-off run, extracted | 3.84 GHz | 4.00 % |
 
-None of these changes aimed at the ring's speed. The lever is the node load of the drawn core, about 20 fF of wiring on each ring node against the 5 fF estimated (`doc/layout.md`), and the rows stay open with 4.00 % until the load is cut.
+None of these changes aimed at the ring's speed. The node-load table of `doc/layout.md` then showed where the load sits, and `sizing/core_whatif.py` weighed each share on edited copies of the extracted netlist with VR held by a source (typical, outside CI). The attempts that followed, each on the extracted core:
+
+| Attempt | Change | Run | Figure |
+|---|---|---|---|
+| 1 | channel tracks on Metal4 and Metal5 in turn, so that tracks on one layer are two pitches apart | `signoff extract`, then `core_whatif.py` at typical | couplings between ring nodes 5.06 to 4.22 fF a node, but 3.097 GHz at VR 0.95 V against 3.104 GHz as drawn, because neighbouring tracks are 45 degrees apart and weigh little; not kept |
+| 2 | delay-cell input pair 5 to 7.5 um and cross-coupled NMOS 1.6 to 2.4 um, cross-coupling wires moved above the taller gate bar | trim bench at ss, range and supply benches at typical (`signoff sim`) | highest code at ss 3.958 GHz, error 1.05 % at PVT 31, ACQ 63; 3.389 GHz at VR 0.95 V (`core_whatif.py`); supply pushing 3.05 % with VR 0.994 V at 1.2 V, at the old code and 3.89 GHz |
+| 3 | 2 with five slices a PVT unit instead of three | trim bench at tt, ss and ff, range at every corner, supply and macro at typical | met at every process: 0.014 % (tt), 0.003 % (ss), 0.006 % (ff); highest code at ss 4.22 GHz in the model (4.08 GHz at PVT 24, ACQ 32 on transistors); highest code at typical 4.86 GHz; supply pushing 4.19 % |
+| 4 | 3 with the cross-coupling wires 1.3 um apart again, the PVT switches scaled with their load, a 1.3 kohm clamp resistor and ACQ units of 0.225 slice, retrimmed | sign-off run of the committed tree | met: 0.035 % (tt, PVT 13, ACQ 37), 0.016 % (ss, PVT 18, ACQ 43), 0.007 % (ff, PVT 9, ACQ 51); highest code 4.93 GHz at typical; supply pushing 2.98 % |
+
+Attempt 2 trades speed per current for speed per volt. The wider input pair adds load, so the same current gives a slightly lower frequency, but the ring reaches 4.00 GHz at a lower VR, which leaves the bank more headroom at the top codes of the slow process. At ss the highest code is limited by the bank in triode (VR 1.108 V at 1.2 V), so attempt 3 gave the PVT units two thirds more width for more current at the same headroom. The lowest code, the base group alone, is unchanged. Attempt 3 trimmed at ss with ACQ near the top of its range. With the smaller clamp offset the same search stopped at PVT 18 with ACQ pinned at 63, 0.015 % below 4.00 GHz, because ACQ 32 to 63 spanned less than one PVT step there, so attempt 4 widened the ACQ unit by half. Attempt 4 is committed, and its figures from the sign-off run are in the README. The price is at the slow corners at 1.08 V: the ss code now runs at 3.56 GHz at slow_cold (3.23 GHz before), and the buffer there gives 57.8 % duty (duty_cycle).
 
 ## phase_sigma
 
@@ -115,6 +133,8 @@ A fifth attempt split the buffer's own spread by device group, in the buffer ben
 
 On the extracted core the buffer of attempt 60 of `doc/buffer.md` (compact drawing, stronger predriver and driver, 20 kohm bias resistor, no latch) gives 2.88 degrees, with 1.36 to 4.85 degrees per sample and every sample at full swing (sign-off run inside `.ci/run`). The same row gave 3.63 degrees with the latch in place and 26 of 30 samples without full swing on the previous drawing. It stays unmet, with 2.88 degrees as its best figure.
 
+The kit draws a device's length (2 nm) and width (4 nm) mismatch once an instance, whatever its m or ng, while the threshold and mobility draws shrink with the square root of its area. `python3 sizing/mismatch_split.py --seeds 32` splits the spread of the committed buffer's rising delay in the buffer bench at typical (seeds 1 to 32, the other draws' sigmas set to zero by a parameter override after the kit's library): 1.45 ps with every draw, 1.04 ps with the length and width draws alone and 1.18 ps with the threshold and mobility draws alone, so the once-an-instance draw is about 44 % of the variance. The three sets are independent samples, each sigma good to about 12 %. The buffer's devices are single fingers of L = 0.13 um, so separate instances would average that part. Magic extracts every finger of the drawn core as its own instance, so two fingers in place of one would take the length part down by a factor of 1.4. That change is not made.
+
 ## duty_cycle
 
 Every output must hold 50 +- 1.5 % at its VDD/2 crossing at every corner. The first circuit gave 47.2 % at typical and the fast corners and 55.3 % at slow_cold in the macro. Each of the three stages of the buffer adds a rise and fall skew whose sign depends on its P/N ratio and the corner, and the macro moves the duty in opposite directions at typical and slow_cold against the trapezoid buffer bench. The attempts are numbered as in `doc/buffer.md`, where each has its full row.
@@ -144,7 +164,7 @@ To save 80 uA the input copy of the bias was cut to one slice with a gain of 20 
 
 ## Drawn ring slower than its schematic
 
-The first drawing of the core, a row of stages over a shielded 48 um bus, put 42 to 45 fF of wiring on every ring node against the 5 fF that the schematic estimated, and the extracted core ran at 2.77 GHz at typical in core_alone (`doc/layout.md`). A 2 x 2 ring with each stage's buffers beside it brought the wiring down to about 20 fF a node. Half of that sits inside the delay cell, mostly the pull-up's drain strips beside its source strips, and does not shrink with the floorplan. With the same bench current the extracted core runs at 3.42 GHz where the schematic without wire loads runs at 4.05 GHz, so the trim needs PVT 20 instead of 13 at typical (PVT 21 before the inp side of the buffer was cut to a quarter), and the slow process no longer reaches 4.00 GHz at 1.2 V. This is not fixed. The delay cell needs its own transistor drawing, and the buffer gates need less parasitic, because the 30 fF input capacitor passes their load on to the ring.
+The first drawing of the core, a row of stages over a shielded 48 um bus, put 42 to 45 fF of wiring on every ring node against the 5 fF that the schematic estimated, and the extracted core ran at 2.77 GHz at typical in core_alone (`doc/layout.md`). A 2 x 2 ring with each stage's buffers beside it brought the wiring down to about 20 fF a node. Half of that sits inside the delay cell, mostly the pull-up's drain strips beside its source strips, and does not shrink with the floorplan. With the same bench current the extracted core runs at 3.42 GHz where the schematic without wire loads runs at 4.05 GHz, so the trim needs PVT 20 instead of 13 at typical (PVT 21 before the inp side of the buffer was cut to a quarter), and the slow process no longer reached 4.00 GHz at 1.2 V. The wiring itself is not cut. The trim closes again with a wider input pair and larger bank units (trimmed_frequency), and the node-load table in `doc/layout.md` gives what the delay cell's own transistor drawing and the buffer input area would still buy.
 
 ## Phase skew of the drawn core
 
@@ -177,3 +197,16 @@ With a 20 kohm bias resistor (attempt 58 of `doc/buffer.md`) the buffer met ever
 ## Model staircase placed from the bank alone
 
 The first model bench fed the core a staircase of six currents from 0.95 times the base group's current at VDD - 30 mV to 1.03 times the whole bank's saturated current, both read from the bank sweeps. It built the model at typical only (sign-off run of the model bench, extracted core). At slow_cold and slow_hot the upper steps drove VR to 1.35 to 1.56 V, far above any code's VR, where the buffers no longer swing full. At fast_cold and fast_hot the lower steps, near 1 mA, left P0 without regular crossings. At slow_cold one output's crossing fell on the window's edge, so it counted 14 rises in 13 cycles. The cause was that the bank sits deep in triode at the slow corners (the highest code's current is 3.6 mA against 7.9 mA saturated at slow_cold) and in saturation at the fast ones, so the bank alone cannot tell where the codes' currents lie. The bench now runs a short probe at two currents first, solves the lowest and the highest code against it, and places five steps from 0.92 times the one to 1.06 times the other. Each output is taken over whole cycles of P0 with a check for one regular rise a cycle, not an exact count, and a step whose outputs do not swing full keeps its carrier and loses only its phases. The model then built at all five corners. Later, to shorten the model bench in CI, the steps became separate runs at one current each, which the model bench runs side by side.
+
+## Group gate recovery after the PVT units grew
+
+With five slices a PVT unit (trimmed_frequency, attempt 3) the start-up bench gave 0.46 % of enable_settling at typical against 0.5 %, where it had given 0.02 to 0.16 %. A run that saved the bank nodes showed each selected group gate 35 mV below VBP 1 ns after EN, recovering with a time constant near 2.5 ns, and VR following it. The transmission gates that tie each group to VBP had kept their size while the group's gate load grew by two thirds. Scaled with the load, they bring the figure to 0.15 % (start-up bench at typical, extracted core, a scratch copy of the tree). The old bank at the same code gave 0.05 %.
+
+## Model probe window at ff
+
+With the wider input pair the model's first probe, at 0.8 times the base group's current, ran at 2.38 GHz at ff, 1.2 V and 27 C, and its 1.6 ns window then held only three rises of P0, so the trim bench stopped at fast_cold. The window is now 1.8 ns, which holds three whole cycles down to 2.3 GHz.
+
+## Planted ACQ fault at the new unit size
+
+The planted fault acq_unit_width drew one unit of ACQ bit 5 ten times too wide, 17.3 um for 1.73 um. With the unit at 2.6 um the same slip gives 26 um, and the sign-off run of the committed tree reported that no item of acq_lsb went from pass to fail. A single 26 um finger carries less current in the kit's model than a 2.6 um one (3.7 uA against 4.7 uA at VBP 0.73 V and VR 1.0 V, one-off operating point at typical), and 17.3 um carries 6.7 times the 1.73 um current rather than ten, so the patch no longer made the bug that its first lines described. The patch now gives the unit the size of a PVT unit, a line pasted from the PVT group, which lifts the largest ACQ step to 0.81 to 2.21 % at tt, ss and ff (model bench on a patched copy).
+

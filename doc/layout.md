@@ -60,16 +60,16 @@ The buffer is drawn from `circuit/buffer.spice`. Every MOS is 0.13 um long.
 
 ## Results
 
-From `signoff run signoff/core.toml` of the committed tree in a fresh clone (inside `.ci/run`), with the buffer of attempt 60 (`doc/buffer.md`). The configuration ends SIGNOFF PASS.
+From `signoff run signoff/core.toml` of the committed tree (inside `make test`), with the buffer of attempt 60 (`doc/buffer.md`) and the 7.5 um input pair. The configuration ends SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | drc (kit KLayout deck) | PASS, no violation |
 | lvs (Magic and Netgen) | PASS |
-| pex | PASS, core.wiring_fF = 439.4 |
+| pex | PASS, core.wiring_fF = 443.9 |
 | core.area_um2 | 7548.8 |
 
-The ring nodes carry 20.1 to 21.4 fF of wiring each, as before the buffer was drawn again, because the input capacitors and the routes to them did not move. Inside each buffer the compact drawing brought the wiring down as follows (fF, mean of the eight buffers, `signoff extract` before and after):
+The ring nodes carry about 22 fF of wiring each (Node load, below). Inside each buffer the compact drawing brought the wiring down as follows (fF, mean of the eight buffers, `signoff extract` before and after):
 
 | Net | Previous drawing | This drawing |
 |---|---|---|
@@ -83,15 +83,17 @@ The ring nodes carry 20.1 to 21.4 fF of wiring each, as before the buffer was dr
 
 The c lane is longer, because the driver now sits two rows above the predriver, but cn has a stronger driver than bn.
 
-Core_alone on the extracted layout, from the same run (PMOS mirror with a 320 uA reference, 2 ns windows):
+Core_alone on the extracted layout, from the same run (PMOS mirror with a 320 uA reference, 1.7 ns windows):
 
 | Corner | Frequency (GHz) | Worst duty (%) | Phase error (deg) | In order |
 |---|---|---|---|---|
-| typical | 3.42 | 47.7 | 1.03 | yes |
-| slow_cold | 2.46 | 50.8 | 0.81 | yes |
-| slow_hot | 2.50 | 48.6 | 0.93 | yes |
-| fast_cold | 4.14 | 47.7 | 1.15 | yes |
-| fast_hot | 4.19 | 47.8 | 1.28 | yes |
+| typical | 3.39 | 48.7 | 1.14 | yes |
+| slow_cold | 2.52 | 52.2 | 1.16 | yes |
+| slow_hot | 2.58 | 50.4 | 1.08 | yes |
+| fast_cold | 4.00 | 48.4 | 1.32 | yes |
+| fast_hot | 4.08 | 48.5 | 1.39 | yes |
+
+The bench feeds the core a nearly fixed current, and at a given current the wider input pair adds load, so the frequencies moved little against the 5 um pair (3.42 GHz at typical).
 
 With the previous drawing the selected outputs did not swing full at either slow corner in this bench (61 to 83 % duty).
 
@@ -120,8 +122,65 @@ The fixes, each simulated with the same deck:
 
 With stages 1 and 3 carrying N on the left half, every buffer meets its neighbours with the same halves. Its inn half faces a dummy half, and its inp half faces either the other near buffer's inp (45 degrees away) or the row edge. With stages 1 and 2 instead, the near buffers of the lower row met at their inn halves, and PH6 to PH7 was the worst spacing at 1.6 degrees.
 
+## Node load
+
+One ring node of the core, in fF, before the changes recorded under trimmed_frequency in `doc/failures.md` (input pair 5 um) and as committed (input pair 7.5 um), mean of the eight nodes (the eight agree within 1.3 fF). From `python3 sizing/node_load.py`, which runs the netlist of `signoff extract signoff/core.toml core` and the schematic of the same cells at typical with every ring node driven by an ideal 4 GHz trapezoid from 0 to 1.0 V in the ring's phase order, and takes the charge that each element terminal draws while its node rises. Gates, couplings and the buffer inputs come from that run. The junctions come from a second run in which every transistor with a drain on a ring node has its gate on its source, so that its channel current does not count, and they hold the gate overlap to a still gate.
+
+| Part of the load | Schematic | Extracted | Extracted, committed |
+|---|---|---|---|
+| skewed pull-up PMOS gate, stage k + 2 (20 um) | 24.20 | 18.03 | 18.03 |
+| input NMOS gate, stage k + 1 (5 um, committed 7.5 um) | 7.28 | 6.89 | 10.35 |
+| cross-coupled NMOS gate, own stage | 3.50 | 2.70 | 4.05 |
+| cross-coupled PMOS gate, own stage | 1.82 | 1.22 | 1.22 |
+| pull-up PMOS junctions, own stage | 10.39 | 9.82 | 9.82 |
+| input NMOS junctions, own stage | 3.42 | 3.51 | 5.25 |
+| cross-coupled NMOS junctions | 1.47 | 1.29 | 1.92 |
+| cross-coupled PMOS junctions | 0.76 | 0.65 | 0.65 |
+| park NMOS and PMOS | 1.22 | 1.05 | 1.05 |
+| two buffer inputs, through their 30 fF capacitors | 7.36 | 11.88 | 11.88 |
+| of which, behind the capacitors: inverter gates | 8.08 | 5.12 | 5.12 |
+| of which, behind the capacitors: plate and gate-route parasitics | - | 7.19 | 7.19 |
+| of which, behind the capacitors: bias resistor | -0.71 | -0.43 | -0.43 |
+| wiring to VR | - | 5.29 | 5.34 |
+| wiring coupled to the complement (counted twice by the run, as it acts) | - | 5.03 | 5.12 |
+| wiring to VSS and the substrate | - | 4.30 | 4.27 |
+| wiring coupled to the other six ring nodes | - | 4.26 | 4.29 |
+| wiring to VRN | - | 1.62 | 2.05 |
+| wiring to VDD, the buffer gates, enb, park and other buffer nets | - | 1.20 | 1.20 |
+| total on the node | 61.43 | 78.73 | 86.49 |
+
+The schematic's devices carry the kit's pre-layout estimates (`pre_layout=1`: a longer gate overlap and a fringe term), which Magic's netlist turns off (`pre_layout=0`), because it extracts the wiring itself. That is why the extracted gates carry 28.8 fF against 36.8 fF on the schematic, and why the extracted devices with no wiring run faster than the schematic. The junction areas agree within 6 %.
+
+Where the wiring sits, from Magic's hierarchical extraction of the same GDS (`sizing/node_load.py` runs it into build/sizing/node_levels), in fF a node as each cell holds it, couplings counted once: the delay cells 10.0 (their own wires 5.3, the pull-up PCell's strips 3.1, the input NMOS PCell 0.9, the cross-coupled and park PCells 0.8), the core's own level 5.2 (the channel, the routes to the buffers and every coupling between cells, 4.5 of it to other ring nodes) and the buffers 2.3 (the capacitors' top plates 1.6). In the delay cells, 5.0 fF go to VR, 2.6 to other ring nodes, 1.4 to VRN and 1.0 to VSS. The sum, 17.5 fF, is below the 21.7 fF of the charge run because the charge run counts the complement twice.
+
+Behind the buffer capacitors the gate nets carry, from the same run, 1.75 fF to VSS, 2.36 fF to the other gate of the same buffer (which moves in antiphase), 1.65 fF to the b nodes (which move against the gate with the inverter's gain) and 1.4 fF to VDD, enb and the rest.
+
+The node load is therefore 57 % devices, 28 % wiring on the node and 15 % buffer inputs. Runs of an edited copy of the extracted netlist with VR held by a source (`python3 sizing/core_whatif.py`, typical, ring frequency, outside CI) weigh each share:
+
+| Netlist of the core | f at VR 0.95 V (GHz) | Ring current (mA) |
+|---|---|---|
+| extracted, as drawn | 3.104 | 2.07 |
+| couplings between ring nodes removed | 3.477 | 2.07 |
+| coupling to the complement removed | 3.303 | 2.07 |
+| capacitance to VR, VRN and VSS removed | 3.592 | 2.07 |
+| every capacitance on a ring node halved | 3.563 | 2.07 |
+| buffer gate parasitics halved | 3.224 | 2.07 |
+| buffer gate parasitics removed | 3.372 | 2.07 |
+| every capacitance on a ring node and the buffer gates halved | 3.721 | 2.07 |
+| delay-cell NMOS 1.5 times as wide | 3.425 | 2.55 |
+| delay-cell PMOS 1.25 times as wide | 3.113 | 2.26 |
+| delay-cell PMOS 0.8 times as wide | 3.033 | 1.87 |
+| whole delay cell 1.25 times as wide | 3.360 | 2.57 |
+
+At a held VR the ring's current does not depend on the load, so a cut of the load buys speed at no current, and at 4.00 GHz it lowers VR and the current. Of the devices, the pull-up PMOS gains little from more width (a quarter more gives 0.3 %), while the NMOS input pair gives 10 % for 23 % more current.
+
 ## Wiring load
 
 A delay cell extracted alone with its park devices (`signoff extract` on a one-cell layout) puts 11.0 fF on each of its nodes. The output carries 7.4 fF of it, 3.5 fF to VR, and 2.2 fF of that comes from the pull-up's Metal1 drain strips beside its source strips. Because every drain strip of the PCell faces source strips along the whole finger, this part scales with W and not with ng (10 fingers give 3.46 fF to VR, 4 fingers 3.38 fF in a trial extraction). Four fingers would take 0.9 fF off the skewed PMOS gate but need a 3 um taller cell. The input NMOS gate carries 1.4 fF and the skewed PMOS gate 2.2 fF.
 
 Outside the cells the buffer gates matter as much as the ring wiring, because the 30 fF input capacitor passes almost all of a gate's load on to the ring node (removing the gates' parasitics took the frequency from 3.47 to 3.92 GHz in the table above). Each gate carries about 5 fF, of which 0.7 fF couples to the other gate of its own buffer (in antiphase), 0.6 fF to cp or cn and 0.5 fF to bp or bn.
+
+## Cutting the node load
+
+The table above sets the order. Devices are 57 % of the load and the delay-cell wiring is the largest wiring share. Of the levers that the table points to, we tried the channel first: Metal4 and Metal5 in turn took the couplings between ring nodes from 5.06 to 4.22 fF a node but gave no speed, because neighbouring tracks are 45 degrees apart (attempt 1 under trimmed_frequency in `doc/failures.md`). The input pair then went from 5 to 7.5 um and the NMOS latch from 1.6 to 2.4 um, which the cell holds with taller NMOS fingers. The cross-coupling wires stay 1.3 um apart, with both cross columns run down to the lower wire below the taller latch gate bar. The delay cell's own transistor drawing and the buffer input area, where row A sits under the capacitor's bottom plate, are not drawn again. Each would cut a few fF: with VR held at 0.95 V, halving the buffer gate parasitics gave 3.9 % and removing the coupling to the complement 6.4 % (`sizing/core_whatif.py`, table above).
+

@@ -21,6 +21,8 @@ What the sweep shows:
 
 We chose 5 um NMOS and 20 um PMOS (latches 1.6 and 1.0 um) as a compromise between the slow corners and power at typical. At 1.2 V and 27 C the slow process still trims to 4.00 GHz.
 
+On the drawn core each node carries about 79 fF against the 15 fF of external load assumed here, and the input pair went to 7.5 um with the NMOS latch at 2.4 um. Against that load the NMOS gives 10 % more speed at a given VR for 23 % more current, while more PMOS width gives almost nothing (`doc/layout.md`, Node load; `doc/failures.md`, trimmed_frequency).
+
 ## Bound at the slow corners
 
 The highest code must reach 4.4 GHz, which is 28.4 ps a stage. Three figures bound what the ring can do at slow_hot:
