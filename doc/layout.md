@@ -60,7 +60,7 @@ The buffer is drawn from `circuit/buffer.spice`. Every MOS is 0.13 um long.
 
 ## Results
 
-From `signoff run signoff/core.toml` of the committed tree (inside `make test`), with the buffer of attempt 60 (`doc/buffer.md`) and the 7.5 um input pair. The configuration ends SIGNOFF PASS.
+From `signoff run signoff/core.toml` of the committed tree (inside `make test`, and with the same figures inside `.ci/run` of commit 3104945 on a fresh clone), with the buffer of attempt 60 (`doc/buffer.md`) and the 7.5 um input pair. The configuration ends SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
