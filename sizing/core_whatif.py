@@ -6,7 +6,7 @@ import re
 import sys
 
 from node_load import COMPLEMENT, RING, netlist
-from spice import ROOT, run
+from spice import run
 
 
 def edit(elements, ring=1.0, wiring=1.0, gates=1.0, coupling=1.0, complement=1.0, rails=1.0, nmos=1.0, pmos=1.0):

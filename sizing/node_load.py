@@ -270,12 +270,12 @@ def wiring_by_cell():
 
 def main():
     which = sys.argv[1:] or ["extracted", "schematic"]
-    runs = [(netlist, off) for netlist in which for off in (False, True)]
+    runs = [(name, off) for name in which for off in (False, True)]
     with ThreadPoolExecutor(len(runs)) as pool:
         found = list(pool.map(lambda job: charges(*job), runs))
-    count, found = wiring_by_cell()
+    count, by_cell = wiring_by_cell()
     print(f"wiring of the drawn core by the cell that holds it, Magic's hierarchical extraction, {count} ring nodes (fF a node)")
-    for cell, farad in sorted(found.items(), key=lambda item: -item[1]):
+    for cell, farad in sorted(by_cell.items(), key=lambda item: -item[1]):
         print(f"{cell:48s} {farad:7.2f}")
     for index, name in enumerate(which):
         print(f"{name} core, charge run at typical, VR {VR} V, {1e-9 / PERIOD:.1f} GHz trapezoids")
