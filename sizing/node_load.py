@@ -16,7 +16,6 @@ RING = ["p0", "n1", "p2", "n3", "n0", "p1", "n2", "p3"]  # phase order, 45 degre
 COMPLEMENT = {f"p{k}": f"n{k}" for k in range(4)} | {f"n{k}": f"p{k}" for k in range(4)}
 PERIOD, VR = 250e-12, 1.0
 RISE = PERIOD / 4
-LEAVES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rhigh": 3}
 
 
 # NETLISTS, FLAT
