@@ -462,3 +462,9 @@ finding 25 those runs simulate the schematic, and later findings say where the c
      - Candidate not kept. The ring bench needed 12 mV more VR for 4.0 GHz at typical, and the drawn
        candidate ran the ring 2.7 % slower at the trimmed code.
      - ``make buffer``; ``macro`` at typical
+   * - 60
+     - The README and datasheet left unstated the IREF behind every figure, what supply pushing and
+       full swing measure, and that EN rises after the bias settles.
+     - minor
+     - Stated in the Ports table and Electrical characteristics.
+     - no run

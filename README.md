@@ -19,7 +19,7 @@ The macro rows come from one `signoff run signoff/butro.toml` of the committed t
 | Frequency error at the committed code | at most 0.5 % | 0.007 to 0.035 % | tt at 1.2 V, 27 C | extracted | met |
 | Lowest code | at most 3.6 GHz | 2.72 to 3.31 GHz | slow_cold | extracted | met |
 | Highest code | at least 4.4 GHz | 3.52 GHz at slow_hot, 3.62 GHz at slow_cold, 4.93 GHz at typical, 5.72 to 5.79 GHz at the fast corners | slow_hot | extracted | missed |
-| Supply pushing at the trimmed code | at most 4 % | 2.98 %, VR 0.992 V at 1.08 V and 1.000 V at 1.2 V | typical | extracted | met |
+| Supply pushing at the trimmed code, largest departure from the 1.2 V frequency | at most 4 % | 2.98 %, VR 0.992 V at 1.08 V and 1.000 V at 1.2 V | typical | extracted | met |
 | Model against transistors over the codes that the trim search visits | at most 2 % | 0.25 % (tt), 0.13 % (ss), 0.19 % (ff) | tt at 1.2 V, 27 C | model against extracted | met |
 | Worst adjacent-phase error | at most 3 deg | 1.11 to 1.52 deg | slow_cold | extracted | met |
 | Phase error under mismatch, mean rms of 30 samples | at most 2 deg | 2.99 deg (3.82 deg on the schematic) | typical | extracted | missed |
@@ -62,10 +62,10 @@ BUTRO has no synthesised logic, because the trim bits are pins and the trim sear
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IREF | input | 100 uA drawn out of the pin, which sits near VDD - 0.45 V |
-| EN | input | high runs the oscillator, low parks the ring |
+| IREF | input | 100 uA drawn out of the pin, which sits near VDD - 0.45 V. Every figure here is taken with IREF drawn as 100 uA in parallel with 200 kohm, about 104 uA at 1.2 V. The committed trim codes give 4.00 GHz at that current only, and fail at exactly 100 uA, so each chip is trimmed at its own IREF. |
+| EN | input | high runs the oscillator, low parks the ring. VDD and IREF stay on between bursts. After power-up, EN may rise only once the bias has settled. A power-up with EN already high does not reach full swing within 5 ns. |
 | PVT[4:0], ACQ[5:0] | input | trim code, static after wafer test |
-| PH0 to PH7 | output | full swing on VDD, PHk rising k x 45 degrees after PH0 |
+| PH0 to PH7 | output | full swing on VDD, every cycle below 10 % and above 90 % of VDD, PHk rising k x 45 degrees after PH0 |
 
 ## Use
 

@@ -16,14 +16,14 @@ The core (ring and buffers) is drawn and simulated from its extracted layout. Th
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IREF | input | 100 uA drawn out of the pin, which sits near VDD - 0.45 V |
-| EN | input | high runs the oscillator, low parks the ring |
+| IREF | input | 100 uA drawn out of the pin, which sits near VDD - 0.45 V. Every figure here is taken with IREF drawn as 100 uA in parallel with 200 kohm, about 104 uA at 1.2 V. The committed trim codes give 4.00 GHz at that current only, and fail at exactly 100 uA, so each chip is trimmed at its own IREF. |
+| EN | input | high runs the oscillator, low parks the ring. VDD and IREF stay on between bursts. After power-up, EN may rise only once the bias has settled. A power-up with EN already high does not reach full swing within 5 ns. |
 | PVT[4:0], ACQ[5:0] | input | trim code, static after wafer test |
-| PH0 to PH7 | output | full swing on VDD, PHk rising k x 45 degrees after PH0 |
+| PH0 to PH7 | output | full swing on VDD, every cycle below 10 % and above 90 % of VDD, PHk rising k x 45 degrees after PH0 |
 
 ## Electrical characteristics
 
-Corners: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, 0 and 85 C, worst-case passives), fast_cold and fast_hot (ff, 1.32 V, 0 and 85 C, best-case passives). The trim rows run at each process at 1.2 V and 27 C. A row held at mismatch gives the mean of 30 fixed-seed samples at typical. Each row is the specification's unless it is a project row of `signoff/butro.toml`.
+Corners: typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, 0 and 85 C, worst-case passives), fast_cold and fast_hot (ff, 1.32 V, 0 and 85 C, best-case passives). Supply pushing is the largest departure of the frequency from its value at 1.2 V, in percent of that value. The trim rows run at each process at 1.2 V and 27 C. A row held at mismatch gives the mean of 30 fixed-seed samples at typical. Each row is the specification's unless it is a project row of `signoff/butro.toml`.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
